@@ -1,0 +1,44 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := sculpt_switch_pair_smallest sculpt_switch_pair sculpt_switch_pair_largest
+SOURCES := $(wildcard sculpt/*.py sculpt/*/*.py)
+CONFIGS := signoff/gallery.toml signoff/pump5.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all gds netlists unit check-rings signoff test clean
+
+all: gds netlists
+
+gds: $(GDS)
+
+netlists: $(NETLISTS)
+
+build/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m sculpt.cells $* $@
+
+# xschem exits 1 with no netlist where $HOME/.xschem is missing, and may cut
+# a netlist short when many start at once without an in-memory undo buffer.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.ends' $@ || { echo "xschem wrote no complete netlist for $*"; rm -f $@; exit 1; }
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+check-rings: gds
+	$(PYTHON) -m sculpt.checks.guard_rings $(GDS)
+
+# Every configuration is run even when an earlier one fails.
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: all unit check-rings signoff
+
+clean:
+	rm -rf build

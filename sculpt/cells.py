@@ -1,0 +1,49 @@
+"""The project's cells and the sizes they are drawn at; writes one GDS per cell."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from sculpt import magic, tech
+from sculpt.primitives.switch_pair import switch_pair
+
+# GALLERY: each primitive at its smallest, typical and largest size
+CELLS = {
+    "sculpt_switch_pair_smallest": (switch_pair, {"w": 0.42, "l": 0.35, "nf": 1}),
+    "sculpt_switch_pair": (switch_pair, {"w": 2.5, "l": 0.35, "nf": 2}),
+    "sculpt_switch_pair_largest": (switch_pair, {"w": 5.0, "l": 0.35, "nf": 8}),
+}
+
+
+def build(name, path):
+    if name not in CELLS:
+        raise KeyError(f"no cell {name!r}, the cells are {', '.join(CELLS)}")
+    builder, sizes = CELLS[name]
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = builder(layout, name, **sizes)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(str(path), options)
+    return path
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell")
+    parser.add_argument("gds")
+    options = parser.parse_args(arguments)
+    try:
+        build(options.cell, options.gds)
+    except (KeyError, ValueError, magic.MagicError) as error:
+        print(f"sculpt.cells: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

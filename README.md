@@ -1,0 +1,30 @@
+# SCULPT
+
+SCULPT is a Python library of SKY130 layout primitives for low-voltage charge pumps, and the blocks built from them. The first block is a five-stage modified Pelliconi pump with threshold cancellation in every stage, clocked by a two-phase ring oscillator and running from a 0.45 V thermoelectric source. A candidate pump goes from parameters to a signed-off layout with one command.
+
+Devices come from Magic's generators for nfet_01v8_lvt, pfet_01v8_lvt (L of 0.35 um or more) and cap_mim_m3_1. klayout.db places and wires them, and the matching schematics are xschem files under `xschem/`.
+
+## Set-up
+
+The main job builds every layout to `build/gds/CELL.gds` and every schematic netlist to `build/netlist/CELL.spice`:
+
+    make
+
+The tests run the unit tests, the project's own guard-ring check and `signoff run` on every configuration under `signoff/`:
+
+    make test
+
+## Tools
+
+The project needs Magic, netgen, ngspice, xschem and KLayout with the SkyWater sky130A PDK under `PDK_ROOT` (default `/opt/pdk`), Python 3.10 or newer with the `klayout` package from PyPI, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Layout
+
+| folder | contents |
+| --- | --- |
+| `sculpt/` | technology, Magic bridge, routing helpers, primitives, blocks and the project's own layout checks |
+| `xschem/` | schematics, netlisted by `make` |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | unit tests, test cases and the planted faults |
+| `doc/` | design review table and run records |
