@@ -90,3 +90,38 @@ Findings of the first reviews
      - minor
      - The booster probe also models Cb as pfet_01v8_lvt devices.
      - pending ``sculpt:review:R15`` (booster bench with the MOS capacitors)
+
+Cases of the second reading
+---------------------------
+
+Each case was tried with the shortest schematic-level simulation that shows it, at ss and -20 C, with the decks in ``study/review/`` (kit models, one thread, run with ``ngspice -b`` in a folder of its own). The figures below come from those runs on 2026-12-24. The parts they concern are not built yet, so each case stands in ``signoff/pending`` and its rule is written into the part's description in ``doc/blocks.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - result
+     - rule
+     - covered by
+   * - S1
+     - Plate drivers on VIN cannot make 12.5 ns clock edges at ss and -20 C (2 MHz, 5 % of the half period).
+     - holds in part
+     - A final inverter with an ideal input edge reaches 12.5 ns at about 2,760 um of PMOS per phase with Wn = 0.25·Wp, and never with the ring's Wn = 4·Wp (about 28 ns at any width). Behind a fanout-4 predecessor the plate edge stays at 14 ns or slower at every width tried. The booster probe is repeated with transistor drivers before Cb and the area are frozen, and the driver's gate charge (about 1.5 pC a phase a cycle at the smallest working size) gets a line in the efficiency budget. (``case1_plate_driver.sp``)
+     - pending ``sculpt:case:S1``
+   * - S2
+     - The transfer switches conduct backwards during clock edges that the 5 % rule allows.
+     - holds
+     - One stage with ideal 0 to 0.9 V clocks at 2 MHz, IN at 0.9 V and OUT held 0.8 V higher moves 2.0 pC a cycle back through MSA and MSB with 12.5 ns edges (net 1.24 pC backwards) and 0.52 pC with 1 ns edges (net 0.05 pC backwards). The stage must turn each CTS off before its pump clock falls, and the stage bench bounds the reverse charge a cycle with the real booster's edges, not only the 5 % edge rule. (``case2_reverse_charge.sp``)
+     - pending ``sculpt:case:S2``
+   * - S3
+     - Nothing measures the 0.3 V junction rule, and no netlist holds the well junctions.
+     - holds
+     - Magic extracts neither the pocket to deep n-well junction nor the deep n-well to substrate junction. The pump benches add the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` for every pocket and ``diode_ps2dn`` for every deep n-well, and print the worst settled forward bias, with a project row of at most 0.3 V at the nine PVT points. The kit has no model of the pocket, deep n-well and substrate PNP, so injection is bounded by the diode current. (``case3_well_junctions.sp``)
+     - pending ``sculpt:case:S3``
+   * - S4
+     - The booster has no start path from 0 V, and its start-up is missing from the t90 budget.
+     - holds
+     - A 20 um NMOS precharge switch gated 0 to 0.45 V lifts a 30 pF plate to only 71 mV in 50 us, where a PMOS from VIN reaches 0.405 V in 10.9 us. Every booster plate gets a PMOS start path from VIN that turns off once the plate is boosted, and t90 is taken from 0 V with transistor switches. (``case4_booster_start.sp``)
+     - pending ``sculpt:case:S4``
