@@ -3,14 +3,16 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := sculpt_switch_pair_smallest sculpt_switch_pair sculpt_switch_pair_largest
+CELLS := sculpt_switch_pair_smallest sculpt_switch_pair sculpt_switch_pair_largest \
+	sculpt_mim_array_smallest sculpt_mim_array sculpt_mim_array_largest \
+	sculpt_stage
 SOURCES := $(wildcard sculpt/*.py sculpt/*/*.py)
 CONFIGS := signoff/gallery.toml signoff/pump5.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists unit check-rings signoff test clean
+.PHONY: all gds netlists unit check-rings check-capm signoff test clean
 
 all: gds netlists
 
@@ -31,14 +33,22 @@ build/netlist/%.spice: xschem/%.sch
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+# The guard-ring check refuses a cell with no transistor and no deep n-well,
+# so the MIM arrays are left to check-capm.
+RING_GDS := $(filter-out $(addprefix build/gds/,$(addsuffix .gds,\
+	sculpt_mim_array_smallest sculpt_mim_array sculpt_mim_array_largest)),$(GDS))
+
 check-rings: gds
-	$(PYTHON) -m sculpt.checks.guard_rings $(GDS)
+	$(PYTHON) -m sculpt.checks.guard_rings $(RING_GDS)
+
+check-capm: gds
+	$(PYTHON) -m sculpt.checks.capm $(GDS)
 
 # Every configuration is run even when an earlier one fails.
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: all unit check-rings signoff
+test: all unit check-rings check-capm signoff
 
 clean:
 	rm -rf build

@@ -3,12 +3,6 @@ Blocks not built yet
 
 The rules below come from the design review and hold for the parts when they are built. Each part has its line in ``signoff/pending`` until it exists.
 
-Stage
------
-
-- Every CTS (MSA, MSB) is turned off before its own pump clock starts to fall. With the auxiliary inverters driven only by the opposite pumped node, a 12.5 ns edge sends 2.0 pC a cycle back from OUT_k (case S2).
-- The stage bench prints the reverse charge a cycle at the clock edges, with ideal edges and with the edges of the real booster, and a project row bounds it.
-
 Booster and plate drivers
 -------------------------
 
@@ -16,6 +10,8 @@ Booster and plate drivers
 - Each booster plate has a PMOS start path from VIN that turns off once the plate is boosted, so the booster starts from 0 V without its boosted levels (case S4).
 - The final plate driver is sized from a transistor-level booster probe, not from ideal switches. At ss and -20 C an inverter on VIN needs about 2,760 um of PMOS a phase with Wn = 0.25·Wp for a 12.5 ns edge, and its predecessor must not stretch that edge (case S1).
 - The driver's gate charge is a line of the efficiency budget.
+- The stage turns each transfer switch off only near the clock crossing, so its reverse charge scales with the clock edge. The stage is sized for 10 ns edges (``doc/stage.rst``), which costs output resistance. Faster edges, or auxiliary inverters driven from earlier phases so that each transfer switch is off before its pump clock falls, let the switches grow again (case S2). The booster bench reruns the stage bench with the booster's own edges.
+- The MOS islands under the pump MIM rest on reading capm.10 as a rule against straddling, which the project's capm check holds. The kit's older KLayout deck (its FEOL section, switched off) codes capm.10 as any edge of n-well, diffusion, tap, poly, li1 or met1 inside capm, which would forbid the islands. This is settled before the booster is drawn (R14).
 
 Pump benches
 ------------

@@ -24,7 +24,7 @@ Findings of the first reviews
      - A gap with both clocks low lets every CTS conduct backwards from its output (about 1.2 pC a gap at stage 3, tt, no load, against 0.07 pC of load charge a cycle). An overlap turns MNA and MNB on together.
      - serious
      - CK1 and CK2 are complementary and cross near Vphi/2, with skew and edges within 5 % of the half period at every corner. The stage bench prints the reverse charge per cycle.
-     - pending ``sculpt:review:R2`` (stage bench)
+     - row ``stage_reverse_charge`` of the stage bench in ``signoff/pump5.toml`` (reverse charge a cycle with ideal 10 ns edges), and pending ``sculpt:review:R2`` for the booster bench's skew and edges
    * - R3
      - Diode-connected MO1 and MO2 leave MSA_5 near Vgs = 0.2 V at ss and -20 C, so stage 5 conducts through its pocket diodes and injects into the substrate.
      - serious
@@ -39,7 +39,7 @@ Findings of the first reviews
      - With Cs/C = 0.08 the peak efficiency is 37 to 41 % once the plates are counted, against 45 %.
      - serious
      - Cs/C is budgeted at 0.04 or less and every loss term has a line in the efficiency budget, each measured from extraction.
-     - pending ``sculpt:review:R5`` (stage bench Cs/C, efficiency bench)
+     - row ``stage_cs_ratio`` of the stage bench in ``signoff/pump5.toml`` (Cs/C of the extracted stage), and pending ``sculpt:review:R5`` for the efficiency bench
    * - R6
      - Restoring 2.5 pC in 167 ns takes about 124 um of booster switch a phase at ss, and its gates draw a quarter of the input at tt.
      - serious
@@ -84,7 +84,7 @@ Findings of the first reviews
      - The kit's rule capm.10 is in neither sign-off deck, and islands wholly inside a MIM unit give about 15 pF of Cb a phase, not 20.
      - serious
      - The project's own layout check covers capm.10, and the rest of Cb comes from MIM stacked over MOS capacitors.
-     - pending ``sculpt:review:R14`` (the capm.10 check comes with the MIM array)
+     - ``sculpt/checks/capm.py`` (``make check-capm`` on every cell, ``tests/test_capm_rule.py``) and the gallery fault ``capm_straddle_check``. Pending ``sculpt:review:R14`` stays for the islands, because the kit's older KLayout deck codes capm.10 as any edge of those layers inside capm
    * - R15
      - The booster probe treated Cb as linear, which overstates the early boost.
      - minor
@@ -94,7 +94,7 @@ Findings of the first reviews
 Cases of the second reading
 ---------------------------
 
-Each case was tried with the shortest schematic-level simulation that shows it, at ss and -20 C, with the decks in ``study/review/`` (kit models, one thread, run with ``ngspice -b`` in a folder of its own). The figures below come from those runs on 2026-12-24. The parts they concern are not built yet, so each case stands in ``signoff/pending`` and its rule is written into the part's description in ``doc/blocks.rst``.
+Each case was tried with the shortest schematic-level simulation that shows it, at ss and -20 C, with the decks in ``study/review/`` (kit models, one thread, run with ``ngspice -b`` in a folder of its own). The figures below come from those runs on 2026-12-24. Each case stands in ``signoff/pending`` until its part is built and meets the rule, and the rules for parts not built yet are written into ``doc/blocks.rst``. The stage now exists (``doc/stage.rst``), and its bench measures case S2 on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ Each case was tried with the shortest schematic-level simulation that shows it, 
      - The transfer switches conduct backwards during clock edges that the 5 % rule allows.
      - holds
      - One stage with ideal 0 to 0.9 V clocks at 2 MHz, IN at 0.9 V and OUT held 0.8 V higher moves 2.0 pC a cycle back through MSA and MSB with 12.5 ns edges (net 1.24 pC backwards) and 0.52 pC with 1 ns edges (net 0.05 pC backwards). The stage must turn each CTS off before its pump clock falls, and the stage bench bounds the reverse charge a cycle with the real booster's edges, not only the 5 % edge rule. (``case2_reverse_charge.sp``)
-     - pending ``sculpt:case:S2``
+     - row ``stage_reverse_charge`` of the stage bench (at most 0.04 pC a cycle with 10 ns edges, met with switches of 0.42/4.4 um and 0.42/1.4 um at the cost of 200 to 930 kohm of stage output resistance, ``doc/stage.rst``), and pending ``sculpt:case:S2`` for the clock-path fix
    * - S3
      - Nothing measures the 0.3 V junction rule, and no netlist holds the well junctions.
      - holds

@@ -7,14 +7,24 @@ from pathlib import Path
 import klayout.db as db
 
 from sculpt import magic, tech
+from sculpt.blocks.stage import stage
+from sculpt.primitives.mim_array import mim_array, units_for
 from sculpt.primitives.switch_pair import switch_pair
+
+PUMP_UNITS, PUMP_SIDE = units_for(2.5)  # one pumped node's capacitor, in pF
 
 # GALLERY: each primitive at its smallest, typical and largest size
 CELLS = {
     "sculpt_switch_pair_smallest": (switch_pair, {"w": 0.42, "l": 0.35, "nf": 1}),
     "sculpt_switch_pair": (switch_pair, {"w": 2.5, "l": 0.35, "nf": 2}),
     "sculpt_switch_pair_largest": (switch_pair, {"w": 5.0, "l": 0.35, "nf": 8}),
+    "sculpt_mim_array_smallest": (mim_array, {"side": 2.0, "columns": 1, "rows": 1}),
+    "sculpt_mim_array": (mim_array, {"side": PUMP_SIDE, "columns": PUMP_UNITS, "rows": 1}),
+    "sculpt_mim_array_largest": (mim_array, {"side": 30.0, "columns": 4, "rows": 4}),
 }
+
+# BLOCK CELLS, drawn at the sizes in their own modules
+CELLS["sculpt_stage"] = (stage, {})
 
 
 def build(name, path):

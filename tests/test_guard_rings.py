@@ -7,12 +7,11 @@ from contextlib import redirect_stdout
 from pathlib import Path
 from unittest import mock
 
-from sculpt import tech
+from sculpt import cells, tech
 from sculpt.checks import guard_rings
 from tests.cases import guard_ring_cases as cases
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ROOT / "build" / "gds"
 
 
 def found(report):
@@ -266,10 +265,7 @@ class CommandLine(GuardRingTest):
 
 class BuiltCells(GuardRingTest):
     def built(self, name):
-        path = BUILT / f"{name}.gds"
-        if not path.is_file():
-            self.skipTest(f"{path.relative_to(ROOT)} is not built, run python3 -m sculpt.cells {name} {path.relative_to(ROOT)}")
-        return path
+        return cells.build(name, Path(self.folder) / f"{name}.gds")
 
     def test_switch_pair_passes(self):
         report = guard_rings.check(self.built("sculpt_switch_pair"))
@@ -281,6 +277,11 @@ class BuiltCells(GuardRingTest):
             with self.subTest(cell=name):
                 report = guard_rings.check(self.built(name))
                 self.assertEqual(report.failures, [], "\n".join(map(str, report.failures)))
+
+    def test_stage_passes(self):
+        report = guard_rings.check(self.built("sculpt_stage"))
+        self.assertEqual(report.failures, [], "\n".join(map(str, report.failures)))
+        self.assertEqual((report.transistors, report.deep_wells), (8, 1))
 
     def test_switch_pair_without_pocket_tap_fails(self):
         path = cases.without_pocket_tap(self.built("sculpt_switch_pair"), self.folder, "no_pocket")

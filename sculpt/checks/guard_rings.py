@@ -195,14 +195,10 @@ def check(path):
 # COMMAND LINE
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sculpt.checks.guard_rings",
-                                     description="Check the guard rings of SKY130 layouts.")
-    parser.add_argument("gds", nargs="+", help="GDS files, each with a single top cell")
-    options = parser.parse_args(arguments)
-
+def run(check, paths):
+    """Check every file, print its failures and summary, and return the worst exit status."""
     status = PASS
-    for path in options.gds:
+    for path in paths:
         try:
             report = check(path)
         except CheckError as error:
@@ -219,6 +215,14 @@ def main(arguments=None):
         if report.failures and status == PASS:
             status = FAIL
     return status
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sculpt.checks.guard_rings",
+                                     description="Check the guard rings of SKY130 layouts.")
+    parser.add_argument("gds", nargs="+", help="GDS files, each with a single top cell")
+    options = parser.parse_args(arguments)
+    return run(check, options.gds)
 
 
 if __name__ == "__main__":

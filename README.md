@@ -10,7 +10,7 @@ The main job builds every layout to `build/gds/CELL.gds` and every schematic net
 
     make
 
-The tests run the unit tests, the project's own guard-ring check and `signoff run` on every configuration under `signoff/`:
+The tests run the unit tests, the project's own layout checks (guard rings and the kit rule capm.10) and `signoff run` on every configuration under `signoff/`:
 
     make test
 
@@ -27,4 +27,12 @@ The project needs Magic, netgen, ngspice, xschem and KLayout with the SkyWater s
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, test cases and the planted faults |
-| `doc/` | design review table and run records |
+| `doc/` | design review table, block notes and run records |
+
+## Cells
+
+| cell | contents | configuration |
+| --- | --- | --- |
+| `sculpt_switch_pair_smallest`, `sculpt_switch_pair`, `sculpt_switch_pair_largest` | cross-coupled NMOS switch pair in a p-well pocket inside deep n-well | `signoff/gallery.toml` |
+| `sculpt_mim_array_smallest`, `sculpt_mim_array`, `sculpt_mim_array_largest` | cap_mim_m3_1 pump-capacitor array | `signoff/gallery.toml` |
+| `sculpt_stage` | one regular stage of the pump, described in `doc/stage.rst` | `signoff/pump5.toml` |

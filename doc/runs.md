@@ -4,9 +4,12 @@ CPU time is user plus system time of the whole command, read with `/usr/bin/time
 
 | run | what it holds | CPU | wall | budget |
 | --- | --- | --- | --- | --- |
-| `signoff run signoff/gallery.toml --only drc,lvs,pex` | DRC, LVS and extraction of the three switch-pair cells | 9.5 s | 5.8 s | 15 core-minutes for every cell |
-| `signoff run signoff/gallery.toml --only spec` | the ron bench at 9 PVT points, with extraction | 5.9 s | 3.0 s | none set |
-| `signoff run signoff/gallery.toml --only faults` | the two pocket-ring faults, each rebuilt in a copy | 10.2 s | 5.0 s | part of the 90 core-minutes of the whole run |
+| `signoff run signoff/gallery.toml --only drc,lvs,pex -j 2` | DRC, LVS and extraction of the three switch-pair and the three MIM-array cells | 17.9 s | 11.8 s | 15 core-minutes for every cell |
+| `signoff run signoff/gallery.toml --only spec -j 2` | the ron bench at 9 PVT points and the mim bench at tt, with extraction | 8.7 s | 6.8 s | none set |
+| `signoff run signoff/gallery.toml --only faults -j 2` | the two pocket-ring faults, each rebuilt in a copy | 21.0 s | 10.8 s | part of the 90 core-minutes of the whole run |
+| `signoff sim signoff/pump5.toml stage --schematic -j 2` | the stage bench at 9 PVT points on the schematic of sculpt_stage | 74.8 s | 41.1 s | about 1 core-minute a PVT point |
+| `signoff run signoff/gallery.toml -v -j 2` | the whole gallery run: six cells, the ron and mim benches and three faults | 42.1 s | 25.2 s | part of the 90 core-minutes of the whole run |
+| `signoff run signoff/pump5.toml -v -j 2` | the whole pump5 run: sculpt_stage through DRC, LVS and extraction, the stage bench at 9 PVT points and two faults | 110.0 s | 57.3 s | about 1 core-minute a PVT point for the stage bench |
 | `.ci/run` on a fresh clone, empty HOME | unit tests, guard-ring check, both configurations whole | | 23 s | 60 minutes |
 
 The startup, osc and efficiency benches are not built yet, so their budgets (2.5, 0.5 and 10 core-minutes a run) are not measured.
