@@ -81,7 +81,7 @@ The transistors sit in one row below the capacitors. Three p-well pockets (A, IN
 
 Every net leaves its pocket or well on a met3 riser to its own met4 track in a channel above the row, and a riser that crosses its own ring ties to it there. The tracks of A and B come last, so that their drops to the capacitors cross no other track. CA and CB are ``mim_array`` cells of one column, turned so that their top-plate bus faces the tracks, with the bottom-plate sheets carrying CK1 and CK2 on the far side.
 
-No transistor or deep n-well sits under the capacitors. The area under the pump units is where the booster's MOS capacitor islands go (the plan's Budgets section), and the kit rule capm.10 keeps an island wholly inside one unit. The project's capm check runs on every cell with capm in ``make test``.
+No transistor or deep n-well sits under the capacitors. The area under the pump units is where the booster's MOS capacitor islands go (the plan's Budgets section), and the kit rule capm.10 keeps an island wholly inside one unit. The kit's older KLayout deck codes capm.10 more strictly, as any edge of those layers inside capm, so until that reading is settled (R14 in the design review) nothing of the stage is placed under its own capacitors either. The project's capm check runs on every cell with capm in ``make test``.
 
 Results
 -------
