@@ -25,10 +25,10 @@ XMXNA GA B A A sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMXNB GB A B B sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMXPA GA B HA HA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMXPB GB A HB HB sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XCA1 A CK1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XCA2 A CK1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XCB1 B CK2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XCB2 B CK2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCA1 A CK1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XCA2 A CK1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XCB1 B CK2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XCB2 B CK2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 cstray A VSS {cstray}
 edrive_a drive_a IN CK1 VSS {swing}
 edrive_b drive_b IN CK2 VSS {swing}
