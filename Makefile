@@ -3,9 +3,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := sculpt_switch_pair_smallest sculpt_switch_pair sculpt_switch_pair_largest \
-	sculpt_mim_array_smallest sculpt_mim_array sculpt_mim_array_largest \
-	sculpt_stage
+MIM_CELLS := sculpt_mim_array_smallest sculpt_mim_array sculpt_mim_array_largest
+CELLS := sculpt_switch_pair_smallest sculpt_switch_pair sculpt_switch_pair_largest $(MIM_CELLS) sculpt_stage
 SOURCES := $(wildcard sculpt/*.py sculpt/*/*.py)
 CONFIGS := signoff/gallery.toml signoff/pump5.toml
 
@@ -35,8 +34,7 @@ unit:
 
 # The guard-ring check refuses a cell with no transistor and no deep n-well,
 # so the MIM arrays are left to check-capm.
-RING_GDS := $(filter-out $(addprefix build/gds/,$(addsuffix .gds,\
-	sculpt_mim_array_smallest sculpt_mim_array sculpt_mim_array_largest)),$(GDS))
+RING_GDS := $(filter-out $(MIM_CELLS:%=build/gds/%.gds),$(GDS))
 
 check-rings: gds
 	$(PYTHON) -m sculpt.checks.guard_rings $(RING_GDS)

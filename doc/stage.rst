@@ -77,7 +77,7 @@ The switches are long and narrow on purpose. With complementary clocks a transfe
 Layout
 ------
 
-The transistors sit in one row below the capacitors. Three p-well pockets (A, IN and B, left to right) share one deep n-well at OUT, separated by n-well walls, and each has its own p+ ring tied to its node. The two PMOS n-wells follow on the right, each in its own n+ ring at HA or HB, 4.6 um from the deep n-well edge (nwell.7). A substrate ring at VSS closes the row.
+The transistors sit in one row below the capacitors. Three p-well pockets (A, IN and B, left to right) share one deep n-well at OUT, separated by n-well walls, and each has its own p+ ring tied to its node. Each pocket is drawn by ``pocket`` of the switch-pair primitive, the same code that the gallery signs off as ``sculpt_switch_pair``. The two PMOS n-wells follow on the right, each in its own n+ ring at HA or HB, 4.6 um from the deep n-well edge (nwell.7). A substrate ring at VSS closes the row.
 
 Every net leaves its pocket or well on a met3 riser to its own met4 track in a channel above the row, and a riser that crosses its own ring ties to it there. The tracks of A and B come last, so that their drops to the capacitors cross no other track. CA and CB are ``mim_array`` cells of one column, turned so that their top-plate bus faces the tracks, with the bottom-plate sheets carrying CK1 and CK2 on the far side.
 

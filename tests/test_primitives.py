@@ -48,6 +48,13 @@ class SwitchPair(unittest.TestCase):
         with self.assertRaises(ValueError):
             switch_pair.check_size(0.795, 0.35, 2)
 
+    def test_mixed_finger_counts_in_a_pocket_are_refused(self):
+        with self.assertRaises(ValueError):
+            switch_pair._check_pocket({"w": 1.0, "nf": 1}, {"w": 1.0, "nf": 2})
+        with self.assertRaises(ValueError):
+            switch_pair._check_pocket({"w": 0.795, "nf": 2}, {"w": 1.0, "nf": 2})
+        switch_pair._check_pocket({"w": 0.8, "nf": 2}, {"w": 1.0, "nf": 4})
+
     def test_device_limits_come_from_the_bridge(self):
         with self.assertRaises(magic.MagicError):
             switch_pair.check_size(1.0, 0.345, 1)
@@ -57,8 +64,7 @@ class SwitchPair(unittest.TestCase):
     def test_ports_are_labelled_on_metal(self):
         layout = db.Layout()
         cell = switch_pair.switch_pair(layout, "pair", w=1.0, l=0.35, nf=2)
-        self.assertEqual(texts(cell, tech.PIN[tech.MET3]), {"IN"})
-        self.assertEqual(texts(cell, tech.PIN[tech.MET2]), {"A", "B"})
+        self.assertEqual(texts(cell, tech.PIN[tech.MET3]), {"IN", "A", "B"})
         self.assertEqual(texts(cell, tech.PIN[tech.MET1]), {"DNW", "VSS"})
 
 

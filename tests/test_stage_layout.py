@@ -52,13 +52,6 @@ class Stage(unittest.TestCase):
             with self.subTest(layer=spec):
                 self.assertTrue((merged(self.cell, spec) & capm).is_empty())
 
-    def test_mixed_finger_counts_in_a_pocket_are_refused(self):
-        with self.assertRaises(ValueError):
-            stage._check_pocket({"w": 1.0, "nf": 1}, {"w": 1.0, "nf": 2})
-        with self.assertRaises(ValueError):
-            stage._check_pocket({"w": 0.795, "nf": 2}, {"w": 1.0, "nf": 2})
-        stage._check_pocket({"w": 0.8, "nf": 2}, {"w": 1.0, "nf": 4})
-
     def test_risers_too_close_are_refused(self):
         near = [stage.Exit("A", 0.0, 0.0), stage.Exit("B", 0.695, 0.0)]
         with self.assertRaises(ValueError):

@@ -17,6 +17,7 @@ RING_CLEARANCE = 0.4  # from the devices to the pocket ring
 WELL_GAP = 0.3  # between one ring's implant and the next ring's well
 PORT_BOX = 0.4  # met3 riser and via stack of the IN port
 TWO_ROW_MIN_WIDTH = 0.8  # fingers this wide fit a source row and a drain row
+STUB = 0.3  # met3 riser width
 
 
 @dataclass
@@ -27,7 +28,24 @@ class Placed:
     extent: db.DBox = None
 
 
-def _placed(top, device, trans):
+@dataclass
+class Exit:
+    """The foot of a met3 riser that a net leaves a group of devices by, in the group's coordinates."""
+    net: str
+    x: float
+    y: float
+    ring: str = None  # the ring this riser crosses and ties, if any
+
+
+@dataclass
+class Group:
+    cell: db.Cell
+    exits: list = field(default_factory=list)
+    tap: db.DBox = None  # outer edge of the group's own ring tap
+    extent: db.DBox = None
+
+
+def placed_device(top, device, trans):
     layout = top.layout()
     top.insert(db.DCellInstArray(device.cell_index(), trans))
 
@@ -45,17 +63,17 @@ def _placed(top, device, trans):
     return result
 
 
-def _via_pad(cell, x, y):
+def via_pad(cell, x, y):
     """met1 pad and one via on a source or drain strip."""
     route.rect(cell, tech.MET1, x - PAD_WIDTH / 2, y - PAD_LENGTH / 2, x + PAD_WIDTH / 2, y + PAD_LENGTH / 2)
     route.rect(cell, tech.VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
-def _bar(cell, left, right, y):
+def bar(cell, left, right, y):
     route.rect(cell, tech.MET2, left, y - PAD_WIDTH / 2, right, y + PAD_WIDTH / 2)
 
 
-def _gate_bar(cell, pads, upward):
+def gate_bar(cell, pads, upward):
     """Join a device's gate pads in met1 and bring them up to met2 with a row of vias."""
     left = min(pad.left for pad in pads) - 0.01
     right = max(pad.right for pad in pads) + 0.01
@@ -71,6 +89,120 @@ def _gate_bar(cell, pads, upward):
     return db.DBox(left, bottom, right, top)
 
 
+def _check_pocket(left, right):
+    single = left["nf"] == 1 and right["nf"] == 1
+    double = left["nf"] >= 2 and right["nf"] >= 2 and min(left["w"], right["w"]) >= TWO_ROW_MIN_WIDTH
+    if not (single or double):
+        raise ValueError(f"a pocket's devices are both single fingers, or both two or more fingers of at least "
+                         f"{TWO_ROW_MIN_WIDTH} um, not {left} and {right}")
+
+
+def exit_pad(cell, x, y):
+    """A met2 to met3 via pad centred on x with its bottom at y."""
+    route.via_stack(cell, tech.MET2, tech.MET3, x - PORT_BOX / 2, y, x + PORT_BOX / 2, y + PORT_BOX)
+
+
+def pocket(layout, name, left, right, nets, cross_left, cross_right, kit="sky130"):
+    """Two NMOS in an isolated p-well pocket with its ring, sources joined in the middle.
+
+    The left device has its gate contacts at the top, the right one at the bottom. `nets` names the
+    middle, left drain, right drain, top gate and bottom gate. A crossed side ties that side's drain
+    to the other device's gate, as in the switch pair.
+    """
+    _check_pocket(left, right)
+    cell = layout.create_cell(name)
+    upper = magic.place(layout, "nfet_01v8_lvt", kit=kit, w=left["w"], l=left["l"], nf=left["nf"], topc=1, botc=0)
+    lower = magic.place(layout, "nfet_01v8_lvt", kit=kit, w=right["w"], l=right["l"], nf=right["nf"], topc=0, botc=1)
+
+    # PLACEMENT, both diffusions centred on y = 0 and the sources facing each other
+    mirror = db.DTrans.M90 if left["nf"] == 1 else db.DTrans.R0
+    gap = DEVICE_GAP + 2 * STUB  # room for a met3 riser either side of the middle one
+    upper_box = upper.dbbox().transformed(db.DTrans(mirror))
+    upper_diff = next(upper.shapes(layout.layer(*tech.DIFF)).each()).dbox.transformed(db.DTrans(mirror))
+    lower_box = lower.dbbox()
+    lower_diff = next(lower.shapes(layout.layer(*tech.DIFF)).each()).dbox
+    mleft = placed_device(cell, upper, db.DTrans(mirror, db.DVector(-gap / 2 - upper_box.right, -upper_diff.center().y)))
+    mright = placed_device(cell, lower, db.DTrans(db.DTrans.R0, db.DVector(gap / 2 - lower_box.left, -lower_diff.center().y)))
+
+    # SOURCE AND DRAIN ROWS
+    if left["nf"] == 1:
+        source_row = drain_row = 0.0
+        left_drains, left_sources = mleft.strips[:1], mleft.strips[1:]
+        right_sources, right_drains = mright.strips[:1], mright.strips[1:]
+    else:
+        half = min(left["w"], right["w"]) / 2 - PAD_LENGTH / 2
+        source_row, drain_row = half, -half
+        left_sources, left_drains = mleft.strips[0::2], mleft.strips[1::2]
+        right_sources, right_drains = mright.strips[0::2], mright.strips[1::2]
+    for strip in left_sources + right_sources:
+        via_pad(cell, strip.center().x, source_row)
+    for strip in left_drains + right_drains:
+        via_pad(cell, strip.center().x, drain_row)
+
+    gate_top = gate_bar(cell, mleft.gates, upward=True)
+    gate_bottom = gate_bar(cell, mright.gates, upward=False)
+
+    # RISERS outside the devices
+    left_riser_right = min(strip.center().x for strip in mleft.strips) - BAR_OVERHANG - RISER_GAP
+    left_riser = (left_riser_right - VERTICAL, left_riser_right)
+    right_riser_left = max(strip.center().x for strip in mright.strips) + BAR_OVERHANG + RISER_GAP
+    right_riser = (right_riser_left, right_riser_left + VERTICAL)
+    exit_y = max(gate_top.top, mleft.extent.top, mright.extent.top) + 0.3
+
+    # MIDDLE: one source bar over both devices, up to met3 between them
+    sources = left_sources + right_sources
+    bar(cell, min(s.center().x for s in sources) - BAR_OVERHANG, max(s.center().x for s in sources) + BAR_OVERHANG, source_row)
+    if left["nf"] == 1:
+        port_y = (gate_bottom.top + gate_top.bottom) / 2 - PORT_BOX / 2
+    else:
+        port_y = source_row + PAD_WIDTH / 2 - PORT_BOX
+    route.via_stack(cell, tech.MET2, tech.MET3, -PORT_BOX / 2, port_y, PORT_BOX / 2, port_y + PORT_BOX)
+    exits = [Exit(nets["middle"], 0.0, port_y, "pocket")]
+
+    # LEFT DRAINS up the left riser, and down to the bottom gate where crossed
+    bar(cell, left_riser[0], max(s.center().x for s in left_drains) + BAR_OVERHANG, drain_row)
+    riser_bottom = gate_bottom.bottom if cross_left else drain_row - PAD_WIDTH / 2
+    route.rect(cell, tech.MET2, left_riser[0], riser_bottom, left_riser[1], exit_y)
+    if cross_left:
+        route.rect(cell, tech.MET2, left_riser[0], gate_bottom.bottom, gate_bottom.right, gate_bottom.top)
+    centre = (left_riser[0] + left_riser[1]) / 2
+    exit_pad(cell, centre, exit_y)
+    exits.append(Exit(nets["left"], centre, exit_y))
+
+    # RIGHT DRAINS up the right riser, along the top gate where crossed
+    bar(cell, min(s.center().x for s in right_drains) - BAR_OVERHANG, right_riser[1], drain_row)
+    route.rect(cell, tech.MET2, right_riser[0], drain_row - PAD_WIDTH / 2, right_riser[1], exit_y)
+    if cross_right:
+        route.rect(cell, tech.MET2, gate_top.left, gate_top.bottom, right_riser[1], gate_top.top)
+    centre = (right_riser[0] + right_riser[1]) / 2
+    exit_pad(cell, centre, exit_y)
+    exits.append(Exit(nets["right"], centre, exit_y))
+
+    # GATES that leave the pocket, on a pad at the bar's outer end
+    if not cross_right:
+        x = gate_top.left + PORT_BOX / 2
+        exit_pad(cell, x, gate_top.bottom)
+        exits.append(Exit(nets["top"], x, gate_top.bottom))
+    if not cross_left:
+        x = gate_bottom.right - PORT_BOX / 2
+        exit_pad(cell, x, gate_bottom.top - PORT_BOX)
+        exits.append(Exit(nets["bottom"], x, gate_bottom.top - PORT_BOX))
+
+    core = mleft.extent + mright.extent + gate_top + gate_bottom
+    core += db.DBox(left_riser[0], core.bottom, right_riser[1], exit_y + PORT_BOX)
+    rung = ring(cell, "pocket", core.enlarged(RING_CLEARANCE, RING_CLEARANCE))
+    for item in exits:
+        if item.ring == "pocket":
+            item.ring = rung.tap
+    return Group(cell, exits, rung.tap, rung.tap.enlarged(tech.IMPLANT_TAP_ENCLOSURE, tech.IMPLANT_TAP_ENCLOSURE))
+
+
+def tie(cell, x, tap):
+    """Join a met3 riser to the met1 of a ring tap that it crosses."""
+    top = tap.top
+    route.via_stack(cell, tech.MET1, tech.MET3, x - PORT_BOX / 2, top - 0.41, x + PORT_BOX / 2, top)
+
+
 def check_size(w, l, nf):
     if nf > 1 and w < TWO_ROW_MIN_WIDTH:
         raise ValueError(f"fingers of {w} um are too narrow for two via rows, {nf} fingers need {TWO_ROW_MIN_WIDTH} um")
@@ -80,83 +212,27 @@ def check_size(w, l, nf):
 def switch_pair(layout, name, w, l, nf, kit="sky130"):
     """MNA (A, B, IN, IN) and MNB (B, A, IN, IN) with pocket, deep n-well and substrate rings.
 
-    Ports: IN (met3, top), A (met2, bottom), B (met2, top), DNW and VSS (met1 rings).
+    Ports: IN, A and B on met3 at the top edge, DNW and VSS on the met1 rings.
     """
     check_size(w, l, nf)
     cell = layout.create_cell(name)
-    upper = magic.place(layout, "nfet_01v8_lvt", kit=kit, w=w, l=l, nf=nf, topc=1, botc=0)
-    lower = magic.place(layout, "nfet_01v8_lvt", kit=kit, w=w, l=l, nf=nf, topc=0, botc=1)
-
-    # PLACEMENT, both diffusions from y = 0 to w
-    mirror = db.DTrans.M90 if nf == 1 else db.DTrans.R0
-    upper_box = upper.dbbox().transformed(db.DTrans(mirror))
-    upper_diff = next(upper.shapes(layout.layer(*tech.DIFF)).each()).dbox.transformed(db.DTrans(mirror))
-    lower_box = lower.dbbox()
-    lower_diff = next(lower.shapes(layout.layer(*tech.DIFF)).each()).dbox
-    mna = _placed(cell, upper, db.DTrans(mirror, db.DVector(-DEVICE_GAP / 2 - upper_box.right, -upper_diff.bottom)))
-    mnb = _placed(cell, lower, db.DTrans(db.DTrans.R0, db.DVector(DEVICE_GAP / 2 - lower_box.left, -lower_diff.bottom)))
-
-    # SOURCE AND DRAIN ROWS
-    if nf == 1:
-        source_row = drain_row = w / 2
-        a_drains, a_sources = mna.strips[:1], mna.strips[1:]
-        b_sources, b_drains = mnb.strips[:1], mnb.strips[1:]
-    else:
-        source_row, drain_row = w - PAD_LENGTH / 2, PAD_LENGTH / 2
-        a_sources, a_drains = mna.strips[0::2], mna.strips[1::2]
-        b_sources, b_drains = mnb.strips[0::2], mnb.strips[1::2]
-    for strip in a_sources + b_sources:
-        _via_pad(cell, strip.center().x, source_row)
-    for strip in a_drains + b_drains:
-        _via_pad(cell, strip.center().x, drain_row)
-
-    # GATES, MNA's at the top and MNB's at the bottom
-    gate_b = _gate_bar(cell, mna.gates, upward=True)
-    gate_a = _gate_bar(cell, mnb.gates, upward=False)
-
-    # RISERS outside the devices
-    a_riser_right = min(strip.center().x for strip in mna.strips) - BAR_OVERHANG - RISER_GAP
-    a_riser = (a_riser_right - VERTICAL, a_riser_right)
-    b_riser_left = max(strip.center().x for strip in mnb.strips) + BAR_OVERHANG + RISER_GAP
-    b_riser = (b_riser_left, b_riser_left + VERTICAL)
-
-    # IN: one source bar over both devices
-    sources = a_sources + b_sources
-    _bar(cell, min(s.center().x for s in sources) - BAR_OVERHANG, max(s.center().x for s in sources) + BAR_OVERHANG, source_row)
-
-    # A: MNA's drains, down the left riser, along MNB's gate
-    _bar(cell, a_riser[0], max(s.center().x for s in a_drains) + BAR_OVERHANG, drain_row)
-    route.rect(cell, tech.MET2, a_riser[0], gate_a.bottom, a_riser[1], drain_row + PAD_WIDTH / 2)
-    route.rect(cell, tech.MET2, a_riser[0], gate_a.bottom, gate_a.right, gate_a.top)
-
-    # B: MNB's drains, up the right riser, along MNA's gate
-    _bar(cell, min(s.center().x for s in b_drains) - BAR_OVERHANG, b_riser[1], drain_row)
-    route.rect(cell, tech.MET2, b_riser[0], drain_row - PAD_WIDTH / 2, b_riser[1], gate_b.top)
-    route.rect(cell, tech.MET2, gate_b.left, gate_b.bottom, b_riser[1], gate_b.top)
-
-    # IN up to met3 between the devices
-    if nf == 1:
-        port_y = (gate_a.top + gate_b.bottom) / 2 - PORT_BOX / 2
-    else:
-        port_y = source_row + PAD_WIDTH / 2 - PORT_BOX
-    route.via_stack(cell, tech.MET2, tech.MET3, -PORT_BOX / 2, port_y, PORT_BOX / 2, port_y + PORT_BOX)
+    size = {"w": w, "l": l, "nf": nf}
+    core = pocket(layout, f"{name}_pocket", size, size, {"middle": "IN", "left": "A", "right": "B"},
+                  cross_left=True, cross_right=True, kit=kit)
+    cell.insert(db.DCellInstArray(core.cell.cell_index(), db.DTrans()))
 
     # RINGS
-    core = mna.extent + mnb.extent + gate_a + gate_b
-    pocket = ring(cell, "pocket", core.enlarged(RING_CLEARANCE, RING_CLEARANCE), "IN")
     gap = tech.IMPLANT_TAP_ENCLOSURE + WELL_GAP
-    deep = ring(cell, "dnwell", pocket.tap.enlarged(gap, gap), "DNW")
+    deep = ring(cell, "dnwell", core.tap.enlarged(gap, gap), "DNW")
     substrate = ring(cell, "substrate", deep.extent.enlarged(WELL_GAP, WELL_GAP), "VSS")
     edge = substrate.tap
 
     # PORTS
-    route.via_stack(cell, tech.MET1, tech.MET3, -PORT_BOX / 2, pocket.tap.top - PORT_BOX, PORT_BOX / 2, pocket.tap.top)
-    route.rect(cell, tech.MET3, -PORT_BOX / 2, port_y, PORT_BOX / 2, edge.top)
-    route.pin(cell, tech.MET3, -PORT_BOX / 2, edge.top - PORT_BOX, PORT_BOX / 2, edge.top, "IN")
-    route.rect(cell, tech.MET2, a_riser[0], edge.bottom, a_riser[1], gate_a.top)
-    route.pin(cell, tech.MET2, a_riser[0], edge.bottom, a_riser[1], edge.bottom + PORT_BOX, "A")
-    route.rect(cell, tech.MET2, b_riser[0], gate_b.bottom, b_riser[1], edge.top)
-    route.pin(cell, tech.MET2, b_riser[0], edge.top - PORT_BOX, b_riser[1], edge.top, "B")
+    for exit_ in core.exits:
+        route.rect(cell, tech.MET3, exit_.x - STUB / 2, exit_.y, exit_.x + STUB / 2, edge.top)
+        if exit_.ring is not None:
+            tie(cell, exit_.x, exit_.ring)
+        route.pin(cell, tech.MET3, exit_.x - STUB / 2, edge.top - PORT_BOX, exit_.x + STUB / 2, edge.top, exit_.net)
     for node, tap in (("DNW", deep.tap), ("VSS", substrate.tap)):
         route.pin(cell, tech.MET1, tap.right - 0.41, tap.center().y - PORT_BOX / 2, tap.right, tap.center().y + PORT_BOX / 2, node)
     return cell
