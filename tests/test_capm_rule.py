@@ -62,24 +62,66 @@ class Straddles(CapmTest):
     def test_met1_just_past_the_edge_fails(self):
         self.assertFailsWith(cases.met1_edge(tech.GRID), {("met1", "crossing")})
 
-    def test_met1_ending_on_the_edge_passes(self):
-        self.assertPasses(cases.met1_edge(0.0))
-
     def test_strip_across_two_units_fails_at_each(self):
         self.assertFailsWith(cases.bridge(), {("met1", "left"), ("met1", "right")})
 
-    def test_well_enclosing_a_unit_fails(self):
-        # Stricter than the kit's word "straddle", which would allow capm wholly
-        # inside a shape. Every island must sit inside its own unit, so this is held too.
-        self.assertFailsWith(cases.enclosing(), {("nwell", "unit")})
+    def test_enclosing_shape_with_one_edge_just_inside_fails(self):
+        for name in cases.LAYERS:
+            with self.subTest(layer=name):
+                self.assertFailsWith(cases.flush(-tech.GRID, name), {(name, "edge")})
+
+
+# EDGES INSIDE A UNIT
+# The kit's deck codes capm.10 as any edge of the layer inside capm, stricter than the rule's word "straddle".
+
+
+class EdgesInside(CapmTest):
+    def test_island_inside_a_unit_fails_on_every_layer(self):
+        self.assertFailsWith(cases.island(), {(name, name) for name in cases.LAYERS})
+
+    def test_island_says_its_edges_are_inside(self):
+        report, _ = self.check(cases.island())
+        self.assertTrue(report.failures)
+        for failure in report.failures:
+            self.assertIn("has its edges inside the capm shape centred at (0.000, 0.000) um", str(failure))
+
+    def test_island_5nm_inside_the_edge_fails(self):
+        for name in cases.LAYERS:
+            with self.subTest(layer=name):
+                self.assertFailsWith(cases.enclosing(-tech.GRID, name), {(name, "unit")})
+
+    def test_met1_ending_on_the_edge_from_inside_fails(self):
+        # Its edge on the capm edge is not flagged, but its other three edges lie inside.
+        self.assertFailsWith(cases.met1_edge(0.0), {("met1", "crossing")})
 
 
 # LEGAL SHAPES
 
 
 class Legal(CapmTest):
-    def test_island_inside_a_unit_passes(self):
-        self.assertPasses(cases.island())
+    def test_shape_enclosing_a_unit_passes(self):
+        for name in cases.LAYERS:
+            with self.subTest(layer=name):
+                self.assertPasses(cases.enclosing(2.0, name))
+
+    def test_shape_5nm_past_the_edge_all_round_passes(self):
+        for name in cases.LAYERS:
+            with self.subTest(layer=name):
+                self.assertPasses(cases.enclosing(tech.GRID, name))
+
+    def test_shape_with_every_edge_on_the_capm_edge_passes(self):
+        # The deck removes capm's own edges, so an edge exactly on the capm edge is no error.
+        for name in cases.LAYERS:
+            with self.subTest(layer=name):
+                self.assertPasses(cases.enclosing(0.0, name))
+
+    def test_enclosing_shape_with_one_edge_on_the_capm_edge_passes(self):
+        for name in cases.LAYERS:
+            with self.subTest(layer=name):
+                self.assertPasses(cases.flush(0.0, name))
+
+    def test_enclosing_shape_with_one_edge_just_outside_passes(self):
+        self.assertPasses(cases.flush(tech.GRID))
 
     def test_met1_touching_from_outside_passes(self):
         self.assertPasses(cases.outside(0.0))
@@ -129,6 +171,15 @@ class MagicUnit(CapmTest):
         report = capm.check(cases.write(layout, self.folder, "mim_met1"))
         self.assertEqual([(failure.rule, failure.item) for failure in report.failures], [("capm.10", "met1")])
 
+    def test_cap_mim_m3_1_with_a_met1_island_inside_fails(self):
+        layout, cell = self.unit()
+        centre = db.Region(cell.begin_shapes_rec(layout.layer(*tech.CAPM))).bbox().to_dtype(layout.dbu).center()
+        route.rect(cell, tech.MET1, centre.x - 1.0, centre.y - 1.0, centre.x + 1.0, centre.y + 1.0)
+        report = capm.check(cases.write(layout, self.folder, "mim_island"))
+        self.assertEqual([(failure.rule, failure.item, round(failure.x, 3), round(failure.y, 3))
+                          for failure in report.failures],
+                         [("capm.10", "met1", round(centre.x, 3), round(centre.y, 3))])
+
 
 # CANNOT RUN
 
@@ -167,11 +218,12 @@ class CannotRun(CapmTest):
 
 class CommandLine(CapmTest):
     def test_exit_codes(self):
-        good = cases.write(cases.island()[0], self.folder, "good")
+        good = cases.write(cases.enclosing()[0], self.folder, "good")
         bad = cases.write(cases.straddle("poly")[0], self.folder, "bad")
+        island = cases.write(cases.island()[0], self.folder, "island")
         absent = self.folder / "absent.gds"
-        for paths, status in (((good,), 0), ((bad,), 1), ((good, bad), 1), ((bad, good), 1),
-                              ((bad, absent), 2), ((absent, good), 2)):
+        for paths, status in (((good,), 0), ((bad,), 1), ((island,), 1), ((good, bad), 1), ((bad, good), 1),
+                              ((good, island), 1), ((bad, absent), 2), ((absent, good), 2)):
             with self.subTest(files=[path.name for path in paths]):
                 result = self.cli(*paths)
                 self.assertEqual(result.returncode, status, result.stdout + result.stderr)
@@ -183,6 +235,13 @@ class CommandLine(CapmTest):
         self.assertIn("capm.10: li1 at (4.500, 0.000) um crosses the edge of the capm shape", lines[0])
         self.assertIn("FAIL, 1 failures, 1 capm shapes checked", lines[1])
 
+    def test_island_report_lines(self):
+        path = cases.write(cases.island()[0], self.folder, "island")
+        lines = self.cli(path).stdout.splitlines()
+        self.assertEqual(len(lines), 7, lines)
+        self.assertIn("capm.10: nwell at (0.000, 0.000) um has its edges inside the capm shape", "\n".join(lines))
+        self.assertIn("FAIL, 6 failures, 1 capm shapes checked", lines[-1])
+
     def test_no_capm_line(self):
         path = cases.write(cases.no_capm(), self.folder, "metal")
         result = self.cli(path)
@@ -190,7 +249,7 @@ class CommandLine(CapmTest):
         self.assertEqual(result.stdout.strip(), f"{path}: pass, 0 failures, 0 capm shapes checked")
 
     def test_crash_exits_2(self):
-        good = cases.write(cases.island()[0], self.folder, "good")
+        good = cases.write(cases.enclosing()[0], self.folder, "good")
         output = io.StringIO()
         with mock.patch.object(capm, "check", side_effect=ValueError("injected")), redirect_stdout(output):
             status = capm.main([str(good)])

@@ -49,17 +49,20 @@ def met1_edge(past):
 
 
 def island(x=0.0, y=0.0):
-    """A PMOS capacitor island wholly inside one unit, with its n+ tap, li1 and met1."""
+    """A PMOS capacitor island wholly inside one unit, with its n+ tap, li1 and met1.
+
+    Every edge of every layer lies inside the unit, so each layer is named once, at the centre of its shape.
+    """
     layout, top = new_layout()
     capm = unit(top, x, y)
     well = capm.enlarged(-ISLAND_MARGIN, -ISLAND_MARGIN)
-    route.box_rect(top, tech.NWELL, well)
-    diff = route.box_rect(top, tech.DIFF, well.enlarged(-1.5, -2.5))
-    route.rect(top, tech.POLY, diff.left + 0.5, diff.bottom - 0.5, diff.right - 0.5, diff.top + 0.5)
-    route.rect(top, tech.TAP, well.left + 0.3, well.top - 1.0, well.right - 0.3, well.top - 0.6)
-    route.rect(top, tech.LI1, well.left + 0.3, well.top - 1.1, well.right - 0.3, well.top - 0.5)
-    route.rect(top, tech.MET1, well.left + 0.3, well.bottom + 0.3, well.right - 0.3, well.bottom + 1.0)
-    return layout, {}
+    shapes = {"nwell": route.box_rect(top, tech.NWELL, well)}
+    diff = shapes["diff"] = route.box_rect(top, tech.DIFF, well.enlarged(-1.5, -2.5))
+    shapes["poly"] = route.rect(top, tech.POLY, diff.left + 0.5, diff.bottom - 0.5, diff.right - 0.5, diff.top + 0.5)
+    shapes["tap"] = route.rect(top, tech.TAP, well.left + 0.3, well.top - 1.0, well.right - 0.3, well.top - 0.6)
+    shapes["li1"] = route.rect(top, tech.LI1, well.left + 0.3, well.top - 1.1, well.right - 0.3, well.top - 0.5)
+    shapes["met1"] = route.rect(top, tech.MET1, well.left + 0.3, well.bottom + 0.3, well.right - 0.3, well.bottom + 1.0)
+    return layout, {name: (round(box.center().x, 3), round(box.center().y, 3)) for name, box in shapes.items()}
 
 
 def outside(gap=0.0):
@@ -70,13 +73,28 @@ def outside(gap=0.0):
     return layout, {}
 
 
-def enclosing():
-    """An n-well that covers the whole unit with margin."""
+def enclosing(margin=2.0, name="nwell"):
+    """A shape of layer `name` over the whole unit, `margin` um past it on every side.
+
+    A margin of 0 lays every edge on the capm edge, and a negative one leaves a square island inside the unit.
+    """
     layout, top = new_layout()
     capm = unit(top)
-    route.box_rect(top, tech.NWELL, capm.enlarged(2.0, 2.0))
+    route.box_rect(top, LAYERS[name], capm.enlarged(margin, margin))
     centre = capm.center()
-    return layout, {"unit": (centre.x, centre.y)}
+    return layout, {"unit": (round(centre.x, 3), round(centre.y, 3))}
+
+
+def flush(past, name="nwell"):
+    """A shape of layer `name` 2 um past the unit on three sides, its right edge `past` um beyond the capm edge.
+
+    A `past` of 0 lays that edge exactly on the capm edge, and a negative one leaves it inside the unit.
+    """
+    layout, top = new_layout()
+    capm = unit(top)
+    right = capm.right + past
+    route.rect(top, LAYERS[name], capm.left - 2.0, capm.bottom - 2.0, right, capm.top + 2.0)
+    return layout, {"edge": (round(right, 3), round(capm.center().y, 3))}
 
 
 def bridge():
