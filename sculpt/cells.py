@@ -37,6 +37,7 @@ def build(name, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False  # the same sizes give the same bytes
     options.add_cell(cell.cell_index())
     layout.write(str(path), options)
     return path
