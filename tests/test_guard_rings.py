@@ -281,7 +281,7 @@ class BuiltCells(GuardRingTest):
     def test_stage_passes(self):
         report = guard_rings.check(self.built("sculpt_stage"))
         self.assertEqual(report.failures, [], "\n".join(map(str, report.failures)))
-        self.assertEqual((report.transistors, report.deep_wells), (8, 1))
+        self.assertEqual((report.transistors, report.deep_wells), (12, 1))
 
     def test_switch_pair_without_pocket_tap_fails(self):
         path = cases.without_pocket_tap(self.built("sculpt_switch_pair"), self.folder, "no_pocket")

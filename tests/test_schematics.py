@@ -1,4 +1,9 @@
+import functools
 import importlib.util
+import os
+import re
+import subprocess
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -10,6 +15,18 @@ def generator(name="switch_pairs"):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@functools.cache
+def stage_netlist():
+    """The committed stage schematic as xschem netlists it."""
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
+    with tempfile.TemporaryDirectory() as folder:
+        subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl",
+                        "set top_is_subckt 1; set undo_type memory", "-o", folder, "-N", "stage.spice",
+                        str(FOLDER / "sculpt_stage.sch")], check=True, capture_output=True, timeout=120,
+                       env=os.environ | {"HOME": folder})
+        return (Path(folder) / "stage.spice").read_text()
 
 
 class CommittedSchematics(unittest.TestCase):
@@ -37,21 +54,36 @@ class CommittedSchematics(unittest.TestCase):
         self.assertEqual((FOLDER / "sculpt_stage.sch").read_text(), generator("stage").schematic())
 
     def test_stage_netlists_every_port_in_order(self):
-        import os
-        import subprocess
-        import tempfile
-
         from sculpt.blocks.stage import PORTS
 
         # VSS reaches no device in the schematic, so only its iopin keeps it on the .subckt line.
-        rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
-        with tempfile.TemporaryDirectory() as folder:
-            subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl",
-                            "set top_is_subckt 1; set undo_type memory", "-o", folder, "-N", "stage.spice",
-                            str(FOLDER / "sculpt_stage.sch")], check=True, capture_output=True, timeout=120,
-                           env=os.environ | {"HOME": folder})
-            netlist = (Path(folder) / "stage.spice").read_text()
-        self.assertIn(f".subckt sculpt_stage {' '.join(PORTS)}\n", netlist)
+        self.assertIn(f".subckt sculpt_stage {' '.join(PORTS)}\n", stage_netlist())
+
+    def test_stage_netlists_every_device_of_its_tables(self):
+        from sculpt.blocks.stage import CAPACITORS, SIZES, TRANSISTORS
+
+        devices = {}
+        for line in re.sub(r"\n\+", " ", stage_netlist()).splitlines():
+            words = line.split()
+            if words and words[0][0] == "X":
+                devices[words[0]] = words[1:]
+        expected = {}
+        for name, key, model, drain, gate, source, body in TRANSISTORS:
+            size = SIZES[key]
+            expected[f"X{name}"] = ([drain, gate, source, body, f"sky130_fd_pr__{model}"],
+                                    {"L": size["l"], "W": size["w"] * size["nf"], "nf": size["nf"]})
+        for name, key, top, bottom in CAPACITORS:
+            size = SIZES[key]
+            for unit in range(1, size["units"] + 1):
+                expected[f"X{name}{unit}"] = ([top, bottom, "sky130_fd_pr__cap_mim_m3_1"],
+                                              {"W": size["side"], "L": size["side"], "MF": 1})
+        self.assertEqual(set(devices), set(expected))
+        for name, (nets, values) in expected.items():
+            with self.subTest(device=name):
+                self.assertEqual(devices[name][:len(nets)], nets)
+                given = dict(word.split("=", 1) for word in devices[name][len(nets):] if "=" in word)
+                for key, value in values.items():
+                    self.assertAlmostEqual(float(given[key]), value, places=9)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sculpt.blocks.stage import PORTS, SIZES  # noqa: E402
+from sculpt.blocks.stage import CAPACITORS, PORTS, SIZES, TRANSISTORS  # noqa: E402
 
 CELL = "sculpt_stage"
 
@@ -47,21 +47,6 @@ spiceprefix=X
 
 LABEL = "C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{index} lab={net}}}\n"
 
-# DEVICES: name, size key, model, drain, gate, source, body
-TRANSISTORS = [
-    ("MNA", "input", "nfet_01v8_lvt", "A", "B", "IN", "IN"),
-    ("MNB", "input", "nfet_01v8_lvt", "B", "A", "IN", "IN"),
-    ("MSA", "transfer", "nfet_01v8_lvt", "A", "GA", "OUT", "A"),
-    ("MSB", "transfer", "nfet_01v8_lvt", "B", "GB", "OUT", "B"),
-    ("MXNA", "aux_n", "nfet_01v8_lvt", "GA", "B", "A", "A"),
-    ("MXNB", "aux_n", "nfet_01v8_lvt", "GB", "A", "B", "B"),
-    ("MXPA", "aux_p", "pfet_01v8_lvt", "GA", "B", "HA", "HA"),
-    ("MXPB", "aux_p", "pfet_01v8_lvt", "GB", "A", "HB", "HB"),
-]
-
-CAPACITORS = [("CA", "A", "CK1"), ("CB", "B", "CK2")]  # name, top plate c0, bottom plate c1
-
-
 def _number(value):
     return f"{value:g}"
 
@@ -82,11 +67,11 @@ def schematic(sizes=SIZES):
         top, bottom = (source, drain) if model.startswith("pfet") else (drain, source)
         labels += [(x + 20, y - 30, 1, top), (x - 20, y, 0, gate), (x + 20, y + 30, 1, bottom), (x + 20, y, 1, body)]
 
-    pump = sizes["pump"]
-    for row, (name, top, bottom) in enumerate(CAPACITORS):
-        for unit in range(1, pump["units"] + 1):
-            x, y = 800 + 100 * (unit - 1), 200 * row
-            text += CAPACITOR.format(x=x, y=y, name=f"{name}{unit}", side=_number(pump["side"]))
+    for row, (name, key, top, bottom) in enumerate(CAPACITORS):
+        size = sizes[key]
+        for unit in range(1, size["units"] + 1):
+            x, y = 1400 + 100 * (unit - 1), 200 * row
+            text += CAPACITOR.format(x=x, y=y, name=f"{name}{unit}", side=_number(size["side"]))
             labels += [(x, y - 30, 1, top), (x, y + 30, 1, bottom)]
 
     for index, (x, y, flip, net) in enumerate(labels, start=1):

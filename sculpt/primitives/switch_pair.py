@@ -18,6 +18,7 @@ WELL_GAP = 0.3  # between one ring's implant and the next ring's well
 PORT_BOX = 0.4  # met3 riser and via stack of the IN port
 TWO_ROW_MIN_WIDTH = 0.8  # fingers this wide fit a source row and a drain row
 STUB = 0.3  # met3 riser width
+PAIR_GAP = 0.6  # between the cores of two pairs in one pocket
 
 
 @dataclass
@@ -97,20 +98,40 @@ def _check_pocket(left, right):
                          f"{TWO_ROW_MIN_WIDTH} um, not {left} and {right}")
 
 
+def _check_pair(left, right):
+    for device in (left, right):
+        if device["nf"] >= 2 and device["w"] < TWO_ROW_MIN_WIDTH:
+            raise ValueError(f"fingers of {device['w']} um are too narrow for two via rows, "
+                             f"{device['nf']} fingers need {TWO_ROW_MIN_WIDTH} um")
+
+
 def exit_pad(cell, x, y):
     """A met2 to met3 via pad centred on x with its bottom at y."""
     route.via_stack(cell, tech.MET2, tech.MET3, x - PORT_BOX / 2, y, x + PORT_BOX / 2, y + PORT_BOX)
 
 
-def pocket(layout, name, left, right, nets, cross_left, cross_right, kit="sky130"):
-    """Two NMOS in an isolated p-well pocket with its ring, sources joined in the middle.
+@dataclass
+class Pair:
+    """Two NMOS sharing their sources; see `pocket` for the nets and the crossings."""
+    left: dict
+    right: dict
+    nets: dict
+    cross_left: bool = False
+    cross_right: bool = False
 
-    The left device has its gate contacts at the top, the right one at the bottom. `nets` names the
-    middle, left drain, right drain, top gate and bottom gate. A crossed side ties that side's drain
-    to the other device's gate, as in the switch pair.
-    """
-    _check_pocket(left, right)
-    cell = layout.create_cell(name)
+
+def _rows(size, half):
+    """Source and drain via rows of one device."""
+    if size["nf"] == 1:
+        return 0.0, 0.0
+    return half, -half
+
+
+def _pair(cell, pair, kit):
+    """Draw one pair centred on x = 0 and return its exits and its core box."""
+    layout = cell.layout()
+    left, right, nets = pair.left, pair.right, pair.nets
+    cross_left, cross_right = pair.cross_left, pair.cross_right
     upper = magic.place(layout, "nfet_01v8_lvt", kit=kit, w=left["w"], l=left["l"], nf=left["nf"], topc=1, botc=0)
     lower = magic.place(layout, "nfet_01v8_lvt", kit=kit, w=right["w"], l=right["l"], nf=right["nf"], topc=0, botc=1)
 
@@ -125,19 +146,26 @@ def pocket(layout, name, left, right, nets, cross_left, cross_right, kit="sky130
     mright = placed_device(cell, lower, db.DTrans(db.DTrans.R0, db.DVector(gap / 2 - lower_box.left, -lower_diff.center().y)))
 
     # SOURCE AND DRAIN ROWS
+    mixed = (left["nf"] == 1) != (right["nf"] == 1)
     if left["nf"] == 1:
-        source_row = drain_row = 0.0
         left_drains, left_sources = mleft.strips[:1], mleft.strips[1:]
+    else:
+        left_sources, left_drains = mleft.strips[0::2], mleft.strips[1::2]
+    if right["nf"] == 1:
         right_sources, right_drains = mright.strips[:1], mright.strips[1:]
     else:
-        half = min(left["w"], right["w"]) / 2 - PAD_LENGTH / 2
-        source_row, drain_row = half, -half
-        left_sources, left_drains = mleft.strips[0::2], mleft.strips[1::2]
         right_sources, right_drains = mright.strips[0::2], mright.strips[1::2]
-    for strip in left_sources + right_sources:
-        via_pad(cell, strip.center().x, source_row)
-    for strip in left_drains + right_drains:
-        via_pad(cell, strip.center().x, drain_row)
+    if mixed:
+        # A single finger keeps one via row on y = 0; the two-row device takes rows of its own width.
+        left_source_row, left_drain_row = _rows(left, left["w"] / 2 - PAD_LENGTH / 2)
+        right_source_row, right_drain_row = _rows(right, right["w"] / 2 - PAD_LENGTH / 2)
+    else:
+        half = min(left["w"], right["w"]) / 2 - PAD_LENGTH / 2
+        left_source_row, left_drain_row = right_source_row, right_drain_row = _rows(left, half)
+    for strips, row in ((left_sources, left_source_row), (right_sources, right_source_row),
+                        (left_drains, left_drain_row), (right_drains, right_drain_row)):
+        for strip in strips:
+            via_pad(cell, strip.center().x, row)
 
     gate_top = gate_bar(cell, mleft.gates, upward=True)
     gate_bottom = gate_bar(cell, mright.gates, upward=False)
@@ -149,19 +177,31 @@ def pocket(layout, name, left, right, nets, cross_left, cross_right, kit="sky130
     right_riser = (right_riser_left, right_riser_left + VERTICAL)
     exit_y = max(gate_top.top, mleft.extent.top, mright.extent.top) + 0.3
 
-    # MIDDLE: one source bar over both devices, up to met3 between them
-    sources = left_sources + right_sources
-    bar(cell, min(s.center().x for s in sources) - BAR_OVERHANG, max(s.center().x for s in sources) + BAR_OVERHANG, source_row)
-    if left["nf"] == 1:
-        port_y = (gate_bottom.top + gate_top.bottom) / 2 - PORT_BOX / 2
+    # MIDDLE: the source bars over both devices, up to met3 between them
+    if not mixed:
+        source_row = left_source_row
+        sources = left_sources + right_sources
+        bar(cell, min(s.center().x for s in sources) - BAR_OVERHANG, max(s.center().x for s in sources) + BAR_OVERHANG,
+            source_row)
+        if left["nf"] == 1:
+            # Midway between the gate bars, but on the source bar when the two devices differ in width.
+            port_y = (gate_bottom.top + gate_top.bottom) / 2 - PORT_BOX / 2
+            port_y = min(max(port_y, source_row + PAD_WIDTH / 2 - PORT_BOX), source_row - PAD_WIDTH / 2)
+        else:
+            port_y = source_row + PAD_WIDTH / 2 - PORT_BOX
     else:
-        port_y = source_row + PAD_WIDTH / 2 - PORT_BOX
+        # MIXED FINGERS: each device's bar runs into a met2 joint as wide as the port, which meets both rows
+        bar(cell, min(s.center().x for s in left_sources) - BAR_OVERHANG, PAD_WIDTH / 2, left_source_row)
+        bar(cell, -PAD_WIDTH / 2, max(s.center().x for s in right_sources) + BAR_OVERHANG, right_source_row)
+        low, high = sorted((left_source_row, right_source_row))
+        route.rect(cell, tech.MET2, -PORT_BOX / 2, low - PAD_WIDTH / 2, PORT_BOX / 2, high + PAD_WIDTH / 2)
+        port_y = (low + high) / 2 - PORT_BOX / 2
     route.via_stack(cell, tech.MET2, tech.MET3, -PORT_BOX / 2, port_y, PORT_BOX / 2, port_y + PORT_BOX)
     exits = [Exit(nets["middle"], 0.0, port_y, "pocket")]
 
     # LEFT DRAINS up the left riser, and down to the bottom gate where crossed
-    bar(cell, left_riser[0], max(s.center().x for s in left_drains) + BAR_OVERHANG, drain_row)
-    riser_bottom = gate_bottom.bottom if cross_left else drain_row - PAD_WIDTH / 2
+    bar(cell, left_riser[0], max(s.center().x for s in left_drains) + BAR_OVERHANG, left_drain_row)
+    riser_bottom = gate_bottom.bottom if cross_left else left_drain_row - PAD_WIDTH / 2
     route.rect(cell, tech.MET2, left_riser[0], riser_bottom, left_riser[1], exit_y)
     if cross_left:
         route.rect(cell, tech.MET2, left_riser[0], gate_bottom.bottom, gate_bottom.right, gate_bottom.top)
@@ -170,8 +210,8 @@ def pocket(layout, name, left, right, nets, cross_left, cross_right, kit="sky130
     exits.append(Exit(nets["left"], centre, exit_y))
 
     # RIGHT DRAINS up the right riser, along the top gate where crossed
-    bar(cell, min(s.center().x for s in right_drains) - BAR_OVERHANG, right_riser[1], drain_row)
-    route.rect(cell, tech.MET2, right_riser[0], drain_row - PAD_WIDTH / 2, right_riser[1], exit_y)
+    bar(cell, min(s.center().x for s in right_drains) - BAR_OVERHANG, right_riser[1], right_drain_row)
+    route.rect(cell, tech.MET2, right_riser[0], right_drain_row - PAD_WIDTH / 2, right_riser[1], exit_y)
     if cross_right:
         route.rect(cell, tech.MET2, gate_top.left, gate_top.bottom, right_riser[1], gate_top.top)
     centre = (right_riser[0] + right_riser[1]) / 2
@@ -190,6 +230,43 @@ def pocket(layout, name, left, right, nets, cross_left, cross_right, kit="sky130
 
     core = mleft.extent + mright.extent + gate_top + gate_bottom
     core += db.DBox(left_riser[0], core.bottom, right_riser[1], exit_y + PORT_BOX)
+    return exits, core
+
+
+def pocket(layout, name, left, right, nets, cross_left, cross_right, kit="sky130"):
+    """Two NMOS in an isolated p-well pocket with its ring, sources joined in the middle.
+
+    The left device has its gate contacts at the top, the right one at the bottom. `nets` names the
+    middle, left drain, right drain, top gate and bottom gate. A crossed side ties that side's drain
+    to the other device's gate, as in the switch pair.
+    """
+    _check_pocket(left, right)
+    return pocket_of_pairs(layout, name, [Pair(left, right, nets, cross_left, cross_right)], kit)
+
+
+def pocket_of_pairs(layout, name, pairs, kit="sky130"):
+    """Pairs side by side, left to right, in one p-well pocket with one ring.
+
+    A single-finger device may share a pair with one of two or more fingers. Each pair's middle exit
+    ties to the ring.
+    """
+    if not pairs:
+        raise ValueError(f"pocket {name} has no pairs")
+    for pair in pairs:
+        _check_pair(pair.left, pair.right)
+    cell = layout.create_cell(name)
+    if len(pairs) == 1:
+        exits, core = _pair(cell, pairs[0], kit)
+    else:
+        exits, core = [], db.DBox()
+        for index, pair in enumerate(pairs):
+            child = layout.create_cell(f"{name}_pair{index + 1}")
+            pair_exits, pair_core = _pair(child, pair, kit)
+            dx = tech.snap(0.0 if core.empty() else core.right + PAIR_GAP - pair_core.left)
+            cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(dx, 0))))
+            exits += [Exit(item.net, item.x + dx, item.y, item.ring) for item in pair_exits]
+            core += pair_core.moved(db.DVector(dx, 0))
+
     rung = ring(cell, "pocket", core.enlarged(RING_CLEARANCE, RING_CLEARANCE))
     for item in exits:
         if item.ring == "pocket":
