@@ -1,7 +1,7 @@
 Design review
 =============
 
-The block plan was read by reviewers who had no part in it, once for the first plan (R1 to R11) and once more after the booster moved to MOS capacitors (R12 to R15). A second reading of the plan found the cases S1 to S4. Each row below gives the failing case, the change it brought and what covers it now. A row whose test or run does not exist yet names its line in ``signoff/pending``, where it stays until the test or run is built.
+The block plan was read by reviewers who had no part in it, once for the first plan (R1 to R11), once more after the booster moved to MOS capacitors (R12 to R15), and three more times as the plan moved to four-phase clocking (R16 to R19), to a two-mode oscillator (R20 to R24) and to pump lines at VIN with every gate driven from control nodes at VB (R25 to R27). A second reading of the plan found the cases S1 to S4. The boosted pump clocks of R1 to R15 have since been dropped, and their rules now bind the line drivers and the VB doubler. Each row below gives the failing case, the change it brought and what covers it now. A row whose test or run does not exist yet names its line in ``signoff/pending``, where it stays until the test or run is built.
 
 Findings of the first reviews
 -----------------------------
@@ -19,12 +19,12 @@ Findings of the first reviews
      - Booster switches gated from the VIN chains. At ss and -20 C a PMOS precharge switch on a plate stacked at 0.9 V sees its gate at 0.45 V at most and conducts backwards. An NMOS precharge switch gated at VIN loses a decade of current for every 77 mV its plate rises, and a clock pull-down at Vgs = 0.45 V would need about 7500 um.
      - serious
      - Every booster gate is driven from boosted levels by small inverters on the boosted plates. The NMOS precharge gate swings from VIN to 3·VIN by cross-coupling the phases, and precharge lasts the whole half period.
-     - pending ``sculpt:review:R1`` (booster bench, clock amplitude under full load)
+     - pending ``sculpt:review:R1`` (drivers bench, line levels under full load)
    * - R2
      - A gap with both clocks low lets every CTS conduct backwards from its output (about 1.2 pC a gap at stage 3, tt, no load, against 0.07 pC of load charge a cycle). An overlap turns MNA and MNB on together.
      - serious
      - CK1 and CK2 are complementary and cross near Vphi/2, with skew and edges within 5 % of the half period at every corner. The stage bench prints the reverse charge per cycle.
-     - row ``stage_reverse_charge`` of the stage bench in ``signoff/pump5.toml`` (reverse charge a cycle with ideal 10 ns edges), and pending ``sculpt:review:R2`` for the booster bench's skew and edges
+     - rows ``stage_reverse_charge`` and ``stage_reverse_charge_8mhz`` of the stage bench in ``signoff/pump5.toml`` (reverse charge a cycle on ideal lines at 2 and 8 MHz), and pending ``sculpt:review:R2`` for the drivers bench's overlap, nesting and edges
    * - R3
      - Diode-connected MO1 and MO2 leave MSA_5 near Vgs = 0.2 V at ss and -20 C, so stage 5 conducts through its pocket diodes and injects into the substrate.
      - serious
@@ -39,12 +39,12 @@ Findings of the first reviews
      - With Cs/C = 0.08 the peak efficiency is 37 to 41 % once the plates are counted, against 45 %.
      - serious
      - Cs/C is budgeted at 0.04 or less and every loss term has a line in the efficiency budget, each measured from extraction.
-     - row ``stage_cs_ratio`` of the stage bench in ``signoff/pump5.toml`` (Cs/C of the extracted stage), and pending ``sculpt:review:R5`` for the efficiency bench
+     - rows ``stage_cs_ratio`` and ``stage_cs_ratio_8mhz`` of the stage bench in ``signoff/pump5.toml`` (Cs/C of the extracted stage, 0.021 to 0.023), and pending ``sculpt:review:R5`` for the efficiency bench
    * - R6
      - Restoring 2.5 pC in 167 ns takes about 124 um of booster switch a phase at ss, and its gates draw a quarter of the input at tt.
      - serious
      - Boosted gate drives shrink the switches, precharge uses the whole half period, and the switches have their own lines in the area and efficiency budgets.
-     - pending ``sculpt:review:R6`` (booster bench, efficiency bench)
+     - pending ``sculpt:review:R6`` (drivers bench, efficiency bench)
    * - R7
      - At fs and 85 C a pfet_01v8_lvt of L = 0.35 um leaks 333 nA/um at Vsg = 0, more than an nfet_01v8_lvt carries at Vgs = 0.45 V, so static VIN logic loses its levels.
      - serious
@@ -84,17 +84,17 @@ Findings of the first reviews
      - The kit's rule capm.10 is in neither sign-off deck, and islands wholly inside a MIM unit give about 15 pF of Cb a phase, not 20.
      - serious
      - The project's own layout check covers capm.10, and the rest of Cb comes from MIM stacked over MOS capacitors.
-     - ``sculpt/checks/capm.py`` (``make check-capm`` on every cell, ``tests/test_capm_rule.py``) and the gallery fault ``capm_straddle_check``. Pending ``sculpt:review:R14`` stays for the islands, because the kit's older KLayout deck codes capm.10 as any edge of those layers inside capm
+     - ``sculpt/checks/capm.py`` (``make check-capm`` on every cell, ``tests/test_capm_rule.py``), which now codes capm.10 as the kit's KLayout deck does (any edge inside capm), and the gallery fault ``capm_straddle_check``. Pending ``sculpt:review:R14`` stays until the VB doubler places its MOS capacitors under the MIM
    * - R15
      - The booster probe treated Cb as linear, which overstates the early boost.
      - minor
      - The booster probe also models Cb as pfet_01v8_lvt devices.
-     - pending ``sculpt:review:R15`` (booster bench with the MOS capacitors)
+     - pending ``sculpt:review:R15`` (the VB doubler's MOS capacitors)
 
 Cases of the second reading
 ---------------------------
 
-Each case was tried with the shortest schematic-level simulation that shows it, at ss and -20 C, with the decks in ``study/review/`` (kit models, one thread, run with ``ngspice -b`` in a folder of its own). The figures below come from those runs on 2026-12-24. Each case stands in ``signoff/pending`` until its part is built and meets the rule, and the rules for parts not built yet are written into ``doc/blocks.rst``. The stage now exists (``doc/stage.rst``), and its bench measures case S2 on the extracted layout.
+Each case was tried with the shortest schematic-level simulation that shows it, at ss and -20 C, with the decks in ``study/review/`` (kit models, one thread, run with ``ngspice -b`` in a folder of its own). The figures below come from those runs on 2026-12-24. Each case stands in ``signoff/pending`` until its part is built and meets the rule, and the rules for parts not built yet are written into ``doc/blocks.rst``. The stage now exists in its four-phase form (``doc/stage.rst``), and its bench measures cases S2 and S3 on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -114,14 +114,89 @@ Each case was tried with the shortest schematic-level simulation that shows it, 
      - The transfer switches conduct backwards during clock edges that the 5 % rule allows.
      - holds
      - One stage with ideal 0 to 0.9 V clocks at 2 MHz, IN at 0.9 V and OUT held 0.8 V higher moves 2.0 pC a cycle back through MSA and MSB with 12.5 ns edges (net 1.24 pC backwards) and 0.52 pC with 1 ns edges (net 0.05 pC backwards). The stage must turn each CTS off before its pump clock falls, and the stage bench bounds the reverse charge a cycle with the real booster's edges, not only the 5 % edge rule. (``case2_reverse_charge.sp``)
-     - row ``stage_reverse_charge`` of the stage bench (at most 0.04 pC a cycle with 10 ns edges, met with switches of 0.42/4.4 um and 0.42/1.4 um at the cost of 200 to 930 kohm of stage output resistance, ``doc/stage.rst``), and pending ``sculpt:case:S2`` for the clock-path fix
+     - rows ``stage_reverse_charge`` and ``stage_reverse_charge_8mhz`` of the stage bench in ``signoff/pump5.toml``. The stage now turns every switch off before its node moves (overlapping pump lines, nested control pulses), and moves 0.0073 to 0.0090 pC a cycle backwards at both ends of the band with 3.5 um switches (``doc/stage.rst``). The real line edges are benched with the line drivers (pending ``sculpt:review:R2``)
    * - S3
      - Nothing measures the 0.3 V junction rule, and no netlist holds the well junctions.
      - holds
      - Magic extracts neither the pocket to deep n-well junction nor the deep n-well to substrate junction. The pump benches add the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` for every pocket and ``diode_ps2dn`` for every deep n-well, and print the worst settled forward bias, with a project row of at most 0.3 V at the nine PVT points. The kit has no model of the pocket, deep n-well and substrate PNP, so injection is bounded by the diode current. (``case3_well_junctions.sp``)
-     - pending ``sculpt:case:S3``
+     - rows ``stage_junction`` and ``stage_junction_8mhz`` of the stage bench, which adds both diodes from the layout's areas and perimeters, and pending ``sculpt:case:S3`` for the whole-pump benches
    * - S4
      - The booster has no start path from 0 V, and its start-up is missing from the t90 budget.
      - holds
      - A 20 um NMOS precharge switch gated 0 to 0.45 V lifts a 30 pF plate to only 71 mV in 50 us, where a PMOS from VIN reaches 0.405 V in 10.9 us. Every booster plate gets a PMOS start path from VIN that turns off once the plate is boosted, and t90 is taken from 0 V with transistor switches. (``case4_booster_start.sp``)
      - pending ``sculpt:case:S4``
+
+Findings of the later reviews
+-----------------------------
+
+Each finding below was raised against the plan as it then stood. The figures in the last column come from ``signoff run signoff/pump5.toml -v -j 6`` on 2026-12-24 and ``study/stage/README.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - A booster precharge switch gated from the other phase is on in every overlap and returns about 17 pC to VIN.
+     - serious
+     - A pump line's precharge is gated from the opposite control line, which is high only while the line is fully low.
+     - pending ``sculpt:review:R16`` (the line drivers carry the rule now that the booster is dropped)
+   * - R17
+     - A ring on VIN runs near 18 MHz at tt, where transfers do not settle and the efficiency budget is optimistic.
+     - serious
+     - The running clock is held between 2 and 8 MHz, and the stage is sized and benched at both ends.
+     - the stage rows at 2 and 8 MHz in ``signoff/pump5.toml``. ``stage_transfer_settling_8mhz`` is missed with 2.44 time constants at ss and 85 C (pending), and 3.98 at 7 MHz. Pending ``sculpt:review:R17`` for the run ring that holds the band
+   * - R18
+     - The area row is spent before the clock path, and the kit's deck codes capm.10 as any edge inside capm.
+     - serious
+     - Each cell has an area budget, and the project follows the deck's coding of capm.10.
+     - ``stage_area`` (4,085 um2 against 4,200), ``sculpt/checks/capm.py`` in the deck's coding with ``tests/test_capm_rule.py``, and pending ``pump5:spec:area`` for the block
+   * - R19
+     - A small CO1 and CO2 leave MSA_5 at about 0.8 of the control swing.
+     - serious
+     - The output stage's control capacitors are at least ten times their node's load.
+     - pending ``sculpt:review:R19``. The regular stage's control nodes reach 0.868 of VB at ff and 85 C with CPA at 0.30 pF (pending ``pump5:spec:stage_control_swing``)
+   * - R20
+     - Fanout-4 buffers on 0.45 V lose the start clock within three stages.
+     - serious
+     - A balanced start ring of 5 to 7 stages, a duty-cycle restore and buffers of fanout 2 at most.
+     - pending ``sculpt:review:R20``
+   * - R21
+     - The start ring is too fast for the four-phase sequence at eight of nine points.
+     - serious
+     - In start mode the start ring clocks only the VB doubler, and the phase generator waits for VB.
+     - pending ``sculpt:review:R21``
+   * - R22
+     - A plain inverter on VIN hands over at VB = 0.30 V, where the VB ring does not run.
+     - serious
+     - VB is good above VIN + 0.35 V, detected ratioed to VIN with hysteresis, and the VB ring is taken after a fixed count of cycles.
+     - pending ``sculpt:review:R22``
+   * - R23
+     - The VB ring holds the band only at an ideal 0.9 V.
+     - serious
+     - The VB ring is sized for its lowest VB, at least 2.8 MHz at ss and -20 C with VB at 0.80 V.
+     - pending ``sculpt:review:R23``
+   * - R24
+     - The VB ring's supply current is missing from the efficiency budget.
+     - serious
+     - The ring's current is a line of the budget at its cost from VIN.
+     - pending ``sculpt:review:R24``
+   * - R25
+     - Ideal line sources take half of CV² back on every falling edge and hide the cost of the lines.
+     - serious
+     - Every line is costed at C·V² from its real rail, through the doubler for VB.
+     - the stage bench prints the charge each line delivers a cycle (0.295 pC on CK1, 0.054 pC on CP1 and 0.038 pC on CW1 at tt, 27 C and 2 MHz), and pending ``sculpt:review:R25`` for the drivers and the efficiency bench
+   * - R26
+     - A weak output-stage auxiliary device only costs stage 5's gain, which the margin of vout_1ua covers.
+     - serious
+     - The fault candidates include oversized devices, simulated with the real extra circuit, and a missed fault stays listed.
+     - pending ``sculpt:review:R26`` and ``sculpt:fault:output_aux_missized``
+   * - R27
+     - MXPA's drain to n-well junction is forward biased by 0.34 V at ss and -20 C as CP1 falls.
+     - moderate
+     - CW1 starts to rise as CP1 starts to fall, so that MXNA takes GA before MXPA lets it go.
+     - rows ``stage_junction`` and ``stage_junction_8mhz``, which bench that timing and miss with 0.492 V and 0.554 V on V(GA) - V(HA) at ss and -20 C. QA cannot rise while PA is high, because MQA resets it, so MXNA still takes GA late. CW1 leading CP1's fall by half a ramp gave 0.283 V with a long reset but cost the control swing (``study/stage/README.md``). Pending ``pump5:spec:stage_junction``

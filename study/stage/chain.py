@@ -1,85 +1,122 @@
-"""Five stages from 0 V on ideal clocks with 20 pF and 1 uA on the output, to show how the stage sizes rise."""
+"""Five stages from 0 V on ideal six-line clocks with 20 pF and 1 uA on the output: VOUT over time and t90."""
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import sweep
+from sculpt.benches.stage import LINES, Timing, read_table
 
-TIMES = (20, 50, 100, 200)  # us, ends of the 0.4 us windows that VOUT is averaged over
+STAGES = 5
+TIMES = (20, 50, 100)  # us, ends of the 0.4 us windows that VOUT is averaged over
+STOP = 150  # us
+AVERAGE = 0.4  # us
+SETTLED = 0.003  # largest change of VOUT over the last 20 us, as a share of its value
 
-DECK = """* five sculpt_stage from 0 V, ideal clocks, 20 pF and 1 uA on VOUT
+DECK = """* five sculpt_stage from 0 V, ideal six-line clocks, 20 pF and 1 uA on VOUT
 .include "{header}"
 .include "{netlist}"
 
-* CLOCKS AND SUPPLY
-vin in1 0 pwl(0 0 1n {vdd})
-vphi phi 0 {vphi}
-vck1 ck1 0 pulse(0 {vphi} 0 12.5n 12.5n 187.5n 400n)
-eck2 ck2 0 phi ck1 1
+* LINES AND SUPPLY
+vin in1 0 pwl(0 0 1n {vin})
+{lines}
 
 * CHAIN
-* The last stage's high rails follow the clocks from VOUT, in place of the extra circuit.
-x1 in1 in2 a1 b1 a2 b2 ck1 ck2 0 sculpt_stage
-x2 in2 in3 a2 b2 a3 b3 ck1 ck2 0 sculpt_stage
-x3 in3 in4 a3 b3 a4 b4 ck1 ck2 0 sculpt_stage
-x4 in4 in5 a4 b4 a5 b5 ck1 ck2 0 sculpt_stage
-x5 in5 vout a5 b5 ha hb ck1 ck2 0 sculpt_stage
-eha ha vout ck1 0 1
-ehb hb vout ck2 0 1
+* The last stage's control inputs follow the lines from VOUT, in place of the extra circuit.
+{chain}
+{extra}
 cload vout 0 20p
 iload vout 0 1u
 .option method=gear
 
 .control
 set num_threads=1
-tran 1n {stop}u 0 1n uic
-{measures}
+set wr_singlescale
+tran {step} {stop}u 0 {step} uic
+wrdata vout.txt v(vout)
 .endc
 .end
 """
 
 
-def run(name, corner):
+def chain(timing):
+    """Instance lines of the five stages; stage k takes its H and X inputs from the control nodes of stage k + 1."""
+    lines = []
+    for stage in range(1, STAGES + 1):
+        source = "in1" if stage == 1 else f"out{stage - 1}"
+        drain = "vout" if stage == STAGES else f"out{stage}"
+        own = " ".join(f"{node}{stage}" for node in ("a", "b", "pa", "pb", "qa", "qb"))
+        after = stage + 1
+        drive = ("ha hb xa xb" if stage == STAGES else
+                 f"pa{after} pb{after} qa{after} qb{after}")
+        lines.append(f"x{stage} {source} {drain} {own} {drive} {' '.join(line.lower() for line in LINES)} 0 sculpt_stage")
+    extra = "\n".join(f"b{node} {node} 0 v=v(vout)+v({line})"
+                      for node, line in (("ha", "cp1"), ("hb", "cp2"), ("xa", "cw1"), ("xb", "cw2")))
+    return "\n".join(lines), extra
+
+
+def t90(time, vout, final):
+    for moment, value in zip(time, vout):
+        if value >= 0.9 * final:
+            return moment
+    return None
+
+
+def mean(time, vout, end):
+    values = [value for moment, value in zip(time, vout) if end - AVERAGE * 1e-6 <= moment <= end]
+    return sum(values) / len(values)
+
+
+def run(name, corner, frequency):
     label, process, temperature, passive = corner
-    folder = sweep.WORK / name / f"chain_{label}"
+    edge, overlap = sweep.TIMING[frequency]
+    timing = Timing(frequency, edge, overlap, sweep.VDD, 2 * sweep.VDD)
+    folder = sweep.WORK / name / f"chain_{label}_{frequency / 1e6:g}mhz"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(sweep.header(process, temperature, passive))
-    measures = "\n".join(f"meas tran vout_{time}us avg v(vout) from={time - 0.4}u to={time}u" for time in TIMES)
-    deck = DECK.format(header=folder / "header.spice", netlist=sweep.WORK / name / "sculpt_stage.spice", vdd=sweep.VDD,
-                       vphi=2 * sweep.VDD, stop=max(TIMES), measures=measures)
+    instances, extra = chain(timing)
+    deck = DECK.format(header=folder / "header.spice", netlist=sweep.WORK / name / "sculpt_stage.spice",
+                       vin=sweep.VDD, lines=timing.sources(), chain=instances, extra=extra,
+                       step=min(1e-9, edge / 10), stop=STOP)
     (folder / "chain.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
     (folder / "chain.log").write_text(done.stdout + done.stderr)
-    values = dict(re.findall(r"(?m)^(vout_\d+us)\s*=\s*(\S+)", done.stdout))
-    if done.returncode or len(values) != len(TIMES):
+    if done.returncode or not (folder / "vout.txt").is_file():
         return f"failed, see {folder / 'chain.log'}"
-    return " | ".join(f"{float(values[f'vout_{time}us']):.2f}" for time in TIMES)
+    time, vout = read_table(folder / "vout.txt", 2)
+    final = mean(time, vout, STOP * 1e-6)
+    drift = abs(final - mean(time, vout, (STOP - 20) * 1e-6)) / final
+    rise = t90(time, vout, final)
+    cells = [f"{mean(time, vout, moment * 1e-6):.3f}" for moment in TIMES]
+    cells += [f"{final:.3f}", f"{rise * 1e6:.1f}" if rise else "not reached",
+              f"{drift * 100:.2f} %" + (", still rising" if drift > SETTLED else "")]
+    return " | ".join(cells)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("variants", nargs="+", help="names from the sweep's VARIANTS, netlisted by it first")
     parser.add_argument("--points", default="ss-20,ss85", help="PVT points of the nine, such as ss-20")
+    parser.add_argument("--frequencies", default="2e6,8e6")
     parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args()
 
-    (sweep.WORK / ".spiceinit").write_text(sweep.SPICEINIT)
-    os.environ["SPICE_USERINIT_DIR"] = str(sweep.WORK)
+    sweep.prepare()
     corners = [corner for corner in sweep.NINE if corner[0] in options.points.split(",")]
+    frequencies = [float(value) for value in options.frequencies.split(",")]
     for name in options.variants:
         sweep.netlist(name, sweep.sizes_of(sweep.VARIANTS[name]))
-    jobs = [(name, corner) for name in options.variants for corner in corners]
+    jobs = [(name, corner, frequency) for name in options.variants for corner in corners for frequency in frequencies]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
 
-    print("| variant | PVT | " + " | ".join(f"VOUT at {time} us" for time in TIMES) + " |")
-    print("| --- | --- | " + " | ".join("---" for _ in TIMES) + " |")
-    for (name, corner), result in zip(jobs, results):
-        print(f"| {name} | {corner[1]} {corner[2]} C | {result} |")
+    print("| variant | PVT | f | " + " | ".join(f"VOUT at {moment} us" for moment in TIMES)
+          + f" | VOUT at {STOP} us | t90 (us) | change over the last 20 us |")
+    print("| --- | --- | --- | " + " | ".join("---" for _ in TIMES) + " | --- | --- | --- |")
+    for (name, corner, frequency), result in zip(jobs, results):
+        print(f"| {name} | {corner[1]} {corner[2]} C | {frequency / 1e6:g} MHz | {result} |")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Sizing sweep of the pump stage on its schematic netlist at ss -20 C, tt 27 C and ff 85 C."""
+"""Sizing sweep of the pump stage on its schematic netlist, at both ends of the clock band."""
 
 import argparse
 import copy
@@ -13,11 +13,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "xschem"))
 
-import klayout.db as db  # noqa: E402
 import stage as generator  # noqa: E402  xschem/stage.py
-from sculpt import tech  # noqa: E402
 from sculpt.benches import stage as bench  # noqa: E402
-from sculpt.blocks.stage import SIZES, stage  # noqa: E402
+from sculpt.blocks.stage import SIZES  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -25,55 +23,51 @@ XSCHEMRC = PDK_ROOT / "sky130A/libs.tech/xschem/xschemrc"
 WORK = ROOT / "build/study/stage"
 VDD = 0.45
 
+# LINE TIMING at the ends of the clock band: edge (10 to 90 %) and overlap, as in signoff/pump5.toml
+TIMING = {2e6: (10e-9, 20e-9), 8e6: (5e-9, 10e-9)}
+
 # PVT POINTS: name, process, temperature, passive corner
 # The passive corners pair with the process as in the sign-off configuration.
-CORNERS = [("ss", "ss", -20, "high"), ("tt", "tt", 27, "nom"), ("ff", "ff", 85, "low")]
 PASSIVE = {"ss": "high", "tt": "nom", "ff": "low"}
 NINE = [(f"{process}{temperature}", process, temperature, PASSIVE[process])
         for process in ("ss", "tt", "ff") for temperature in (-20, 27, 85)]
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
 
-# STARTING SIZES, before this study, each as (w, l) with nf = 1
-START = {"input": (1.0, 0.35), "transfer": (1.0, 0.35), "aux_n": (0.42, 0.35), "aux_p": (0.42, 0.35)}
-
-# VARIANTS: changes to the starting sizes
+# VARIANTS: changes to SIZES, each as key: (w, l) with nf = 1, or key: side for a control capacitor
 VARIANTS = {
-    "start": {},
-    "transfer_0.42": {"transfer": (0.42, 0.35)},
-    "transfer_2": {"transfer": (2.0, 0.35)},
-    "transfer_0.42_l1.4": {"transfer": (0.42, 1.4)},
-    "transfer_0.42_l2.8": {"transfer": (0.42, 2.8)},
-    "transfer_0.42_l5": {"transfer": (0.42, 5.0)},
-    "transfer_0.42_l8": {"transfer": (0.42, 8.0)},
-    "input_0.42": {"input": (0.42, 0.35)},
-    "input_2": {"input": (2.0, 0.35)},
-    "input_0.42_l1.4": {"input": (0.42, 1.4)},
-    "aux_n1": {"aux_n": (1.0, 0.35)},
-    "aux_p1": {"aux_p": (1.0, 0.35)},
-    "aux_p_l1": {"aux_p": (0.42, 1.0)},
-    "aux_n1_p_l1": {"aux_n": (1.0, 0.35), "aux_p": (0.42, 1.0)},
-    "t3_i1.4": {"transfer": (0.42, 3.0), "input": (0.42, 1.4)},
-    "t4_i1.4": {"transfer": (0.42, 4.0), "input": (0.42, 1.4)},
-    "t4.4_i1.4": {"transfer": (0.42, 4.4), "input": (0.42, 1.4)},
-    "t5_i1.4": {"transfer": (0.42, 5.0), "input": (0.42, 1.4)},
-    "t6_i1.4": {"transfer": (0.42, 6.0), "input": (0.42, 1.4)},
-    "t4.6_i1.2": {"transfer": (0.42, 4.6), "input": (0.42, 1.2)},
-    "t5_i1": {"transfer": (0.42, 5.0), "input": (0.42, 1.0)},
-    "t5_i1.7": {"transfer": (0.42, 5.0), "input": (0.42, 1.7)},
-    "t5_i2": {"transfer": (0.42, 5.0), "input": (0.42, 2.0)},
-    "t5_i1.4_aux_n1": {"transfer": (0.42, 5.0), "input": (0.42, 1.4), "aux_n": (1.0, 0.35)},
-    "t5_i1.4_aux_p1": {"transfer": (0.42, 5.0), "input": (0.42, 1.4), "aux_p": (1.0, 0.35)},
-    "t5_i1.4_aux_p_l1": {"transfer": (0.42, 5.0), "input": (0.42, 1.4), "aux_p": (0.42, 1.0)},
+    "chosen": {},
+    "first": {"input": (3.0, 0.35), "transfer": (3.0, 0.35), "reset": (0.42, 0.35), "control_q": 7.0},
+    "first_aux_n1": {"input": (3.0, 0.35), "transfer": (3.0, 0.35), "reset": (0.42, 0.35), "control_q": 7.0,
+                     "aux_n": (1.0, 0.35)},
+    "first_reset_l1": {"input": (3.0, 0.35), "transfer": (3.0, 0.35), "control_q": 7.0},
+    "t4.5_p14.5_q10.5": {"transfer": (4.5, 0.35), "control_p": 14.5, "control_q": 10.5},
+    "t4.5_i4_p15_q10.5": {"transfer": (4.5, 0.35), "input": (4.0, 0.35), "control_p": 15.0, "control_q": 10.5},
+    "plan": {"input": (1.0, 0.35), "transfer": (1.0, 0.35), "reset": (0.42, 0.35), "control_p": 7.0,
+             "control_q": 7.0},
 }
 
 
 def sizes_of(changes):
-    """The starting sizes with some changed, and the pump capacitor of SIZES."""
     sizes = copy.deepcopy(SIZES)
-    for key, (width, length) in (START | changes).items():
-        sizes[key] = {"w": width, "l": length, "nf": 1}
+    for key, value in changes.items():
+        if isinstance(value, tuple):
+            sizes[key] = {"w": value[0], "l": value[1], "nf": 1}
+        else:
+            sizes[key] = {"side": value, "units": 1}
     return sizes
+
+
+def describe(changes):
+    words = [f"{key} {value[0]:g}/{value[1]:g}" if isinstance(value, tuple) else f"{key} {value:g} um"
+             for key, value in changes.items()]
+    return ", ".join(words) or "none"
+
+
+def prepare():
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / ".spiceinit").write_text(SPICEINIT)
+    os.environ["SPICE_USERINIT_DIR"] = str(WORK)
 
 
 def header(process, temperature, passive):
@@ -107,69 +101,49 @@ def netlist(name, sizes):
     return path
 
 
-def layout(name, sizes, schematic):
-    """The variant's layout from the stage generator, and a copy of the sign-off configuration that points at it."""
-    folder = WORK / name
-    drawing = db.Layout()
-    drawing.dbu = tech.DBU
-    cell = stage(drawing, "sculpt_stage", sizes=sizes)
-    options = db.SaveLayoutOptions()
-    options.add_cell(cell.cell_index())
-    drawing.write(str(folder / "sculpt_stage.gds"), options)
-    text = (ROOT / "signoff/pump5.toml").read_text()
-    text = text.replace('"build/gds/{cell}.gds"', f'"{(folder / "{cell}.gds").relative_to(ROOT)}"')
-    text = text.replace('"build/netlist/{cell}.spice"', f'"{schematic.parent.relative_to(ROOT)}/{{cell}}.spice"')
-    (folder / "pump5.toml").write_text(text)
-    return folder / "pump5.toml"
-
-
-def run(name, path, corner):
+def run(name, path, corner, frequency, layout):
     label, process, temperature, passive = corner
-    folder = WORK / name / label
+    folder = WORK / name / f"{label}_{frequency / 1e6:g}mhz"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(process, temperature, passive))
+    timing = bench.Timing(frequency, *TIMING[frequency], VDD, 2 * VDD)
     try:
-        return bench.measure(folder / "header.spice", path, VDD, folder)
+        return bench.measure(folder / "header.spice", path, timing, folder, layout)
     except bench.BenchError as error:
         return {"error": str(error)}
+
+
+COLUMNS = ("gain_v", "budget_ratio", "rout_kohm", "cs_ratio", "reverse_pc", "junction_v", "transfer_tau",
+           "refill_tau", "swing_ratio")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("variants", nargs="*", help="names from VARIANTS, all of them if none")
-    parser.add_argument("--corners", default="ss,tt,ff")
-    parser.add_argument("--nine", action="store_true", help="every process at -20, 27 and 85 C")
+    parser.add_argument("--points", default="ss-20,tt27,ff85", help="PVT points of the nine, or 'nine'")
+    parser.add_argument("--frequencies", default="2e6,8e6")
+    parser.add_argument("--layout", default=str(ROOT / bench.LAYOUT), help="GDS whose wells the bench adds")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--layout", action="store_true", help="draw each variant and write a configuration for it")
     options = parser.parse_args()
 
+    prepare()
     names = options.variants or list(VARIANTS)
-    corners = NINE if options.nine else [corner for corner in CORNERS if corner[0] in options.corners.split(",")]
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / ".spiceinit").write_text(SPICEINIT)
-    os.environ["SPICE_USERINIT_DIR"] = str(WORK)
-
+    corners = NINE if options.points == "nine" else [corner for corner in NINE if corner[0] in options.points.split(",")]
+    frequencies = [float(value) for value in options.frequencies.split(",")]
     paths = {name: netlist(name, sizes_of(VARIANTS[name])) for name in names}
-    if options.layout:
-        for name in names:
-            configuration = layout(name, sizes_of(VARIANTS[name]), paths[name]).relative_to(ROOT)
-            print(f"signoff sim {configuration} stage -j 2 --out {configuration.parent / 'extracted'}")
-        return 0
-    jobs = [(name, corner) for name in names for corner in corners]
+    jobs = [(name, corner, frequency) for name in names for corner in corners for frequency in frequencies]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        results = list(pool.map(lambda job: run(job[0], paths[job[0]], job[1]), jobs))
+        results = list(pool.map(lambda job: run(job[0], paths[job[0]], job[1], job[2], options.layout), jobs))
 
     # TABLE
-    print("| variant | changes | PVT | gain_v | rout_kohm | cs_ratio | reverse_pc |")
-    print("| --- | --- | --- | --- | --- | --- | --- |")
-    for (name, corner), figures in zip(jobs, results):
-        changes = ", ".join(f"{key} {width:g}/{length:g}" for key, (width, length) in VARIANTS[name].items()) or "none"
-        where = f"{corner[1]} {corner[2]} C"
+    print("| variant | changes | PVT | f | " + " | ".join(COLUMNS) + " |")
+    print("| --- | --- | --- | --- | " + " | ".join("---" for _ in COLUMNS) + " |")
+    for (name, corner, frequency), figures in zip(jobs, results):
+        where = f"| {name} | {describe(VARIANTS[name])} | {corner[1]} {corner[2]} C | {frequency / 1e6:g} MHz |"
         if "error" in figures:
-            print(f"| {name} | {changes} | {where} | {figures['error']} | | | |")
+            print(f"{where} {figures['error']} |" + " |" * (len(COLUMNS) - 1))
         else:
-            print(f"| {name} | {changes} | {where} | {figures['gain_v']:.3f} | {figures['rout_kohm']:.0f} | "
-                  f"{figures['cs_ratio']:.4f} | {figures['reverse_pc']:.3f} |")
+            print(f"{where} " + " | ".join(f"{figures[column]:.4g}" for column in COLUMNS) + " |")
     return 0
 
 

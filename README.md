@@ -35,4 +35,4 @@ The project needs Magic, netgen, ngspice, xschem and KLayout with the SkyWater s
 | --- | --- | --- |
 | `sculpt_switch_pair_smallest`, `sculpt_switch_pair`, `sculpt_switch_pair_largest` | cross-coupled NMOS switch pair in a p-well pocket inside deep n-well | `signoff/gallery.toml` |
 | `sculpt_mim_array_smallest`, `sculpt_mim_array`, `sculpt_mim_array_largest` | cap_mim_m3_1 pump-capacitor array | `signoff/gallery.toml` |
-| `sculpt_stage` | one regular stage of the pump, described in `doc/stage.rst` | `signoff/pump5.toml` |
+| `sculpt_stage` | one regular stage of the pump (pump lines at VIN, switches driven from control nodes at 2·VIN), described in `doc/stage.rst` | `signoff/pump5.toml` |

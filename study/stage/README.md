@@ -1,227 +1,161 @@
 # Stage sizing
 
-We sized the four device pairs of `sculpt_stage` (input pair MNA and MNB, transfer switches MSA and MSB, auxiliary inverters MXNA, MXPA and MXNB, MXPB) against the three project rows of the stage bench. The pump capacitor stays at two units of 24.84 um a node. Every figure below but those of the five-stage chain comes from the stage bench itself (`sculpt.benches.stage`).
+The stage now pumps A and B with lines of VIN and drives every switch from control nodes that swing VB = 2·VIN. We sized the input pair (MNA, MNB), the clamps (MRA, MRB), the resets (MQA, MQB), the transfer switches (MSA, MSB), the auxiliary inverters (MXNA with MXPA, MXNB with MXPB) and the control capacitors against the stage rows at both ends of the clock band. The pump capacitor stays at two units of 24.84 um a node (2.5 pF). Every figure below but those of the five-stage chain comes from the stage bench (`sculpt.benches.stage`).
 
-| row | figure | bound |
-| --- | --- | --- |
-| stage_gain | gain_v, OUT - IN at 1 uA | at least 0.5 V |
-| stage_cs_ratio | cs_ratio, Cs/C of node A | at most 0.04 |
-| stage_reverse_charge | reverse_pc, backward charge a cycle | at most 0.04 pC |
-| stage_junction | junction_v, largest forward bias of a junction | at most 0.3 V |
+| row | figure | bound | at |
+| --- | --- | --- | --- |
+| stage_gain | gain_v, OUT - IN at 1 uA | at least 0.5 V | 2 and 8 MHz |
+| stage_cs_ratio | cs_ratio, Cs/C of node A | at most 0.04 | 2 and 8 MHz |
+| stage_reverse_charge | reverse_pc, backward charge a cycle | at most 0.04 pC | 2 and 8 MHz |
+| stage_junction | junction_v, largest forward bias of a junction | at most 0.3 V | 2 and 8 MHz |
+| stage_budget | budget_ratio, gain over VIN·C/(C + Cs) - I/(2·(C + Cs)·f) | at least 0.95 | 2 and 8 MHz |
+| stage_transfer_settling, stage_refill_settling | time constants of MSA and MNB in their window | at least 3 | 2 and 8 MHz |
+| stage_control_swing | lowest peak of PA, PB, QA, QB above IN, over VB | at least 0.9 | 2 and 8 MHz |
+| stage_area | bounding box of sculpt_stage | at most 4,200 um2 | layout |
 
 ## Method
 
-`sweep.py` writes each variant's schematic with `xschem/stage.py`, netlists it with xschem the way the Makefile does, and runs the bench at ss -20 C, tt 27 C and ff 85 C with VDD = 0.45 V. The model header is the kit's section for the process with the passive corner of the sign-off configuration swapped in (high R and C at ss, low at ff), and it gives the same figures as `signoff sim --schematic` to the digits printed here. With `--nine` it runs every process at -20, 27 and 85 C. With `--layout` it draws each variant with the stage's layout generator and writes a copy of `signoff/pump5.toml` that points at that layout and schematic, so that `signoff sim` runs the bench on the extracted netlist. Work files go to `build/study/stage/`.
+The bench holds a middle stage between two others. The stage before it gives its HA, HB, XA and XB loads to the device's control nodes, and the stage after it drives the device's transfer switches from its own control nodes, with its own H and X inputs from ideal pulses on its OUT. Every OUT is held by an ideal source at a few levels, and the mean current over whole settled cycles is interpolated to 1 uA at the highest crossing. The lines are ideal.
 
-    python3 study/stage/sweep.py                                # every variant, 3 PVT points
-    python3 study/stage/sweep.py --nine start t5_i1.4 t4.4_i1.4  # 9 PVT points
-    python3 study/stage/sweep.py --layout t5_i1.4 t4_i1.4 t4.4_i1.4 t4.6_i1.2 t5_i1
-    signoff sim build/study/stage/VARIANT/pump5.toml stage -j 2 --out build/study/stage/VARIANT/extracted
-    python3 study/stage/chain.py start t5_i1.4 t4.4_i1.4         # five stages from 0 V at ss
+| f | edge (10 to 90 %) | overlap (both pump lines fully high) | margin (pump ramp to control ramp) | CP1 flat top |
+| --- | --- | --- | --- | --- |
+| 2 MHz | 10 ns | 20 ns | 10 ns | 160 ns |
+| 8 MHz | 5 ns | 10 ns | 5 ns | 17.5 ns |
 
-The bench holds OUT at a few levels from ideal sources with a second stage above the device under test, measures the mean current over whole cycles once it stops drifting, and interpolates to 1 uA at the highest crossing. rout_kohm is the slope of OUT - IN against the current there. reverse_pc is the negative part of the current through each transfer switch and each input switch, integrated over whole cycles, so it holds the edge charge and any leakage backwards.
+CW1 and CW2 are the exact complements of CP1 and CP2, so CW1 starts to rise as CP1 starts to fall. Settling counts ln(peak/end) of the transfer (MSA, MSB) and refill (MNA, MNB) currents between CP1 or CP2 starting to rise and starting to fall, which is the number of time constants for an exponential decay, up to 10. The kit's pocket to deep n-well diode and deep n-well to substrate diode are added from the areas that the bench reads off the layout (pocket IN 137.3 um2, pockets A and B 52.0 um2 each, deep n-well 342.7 um2).
 
-## Reverse charge
+The kit's combined pw2dn card carries a series resistance of 0.9 nohm per unit of area. With it every transient of the bench stopped on "timestep too small" within its first cycles, at every reltol, trtol, gmin and solver tried, and a copy of the card with rs = 0 ran through. The bench therefore loads the kit's noresistor card of the same junction from the ngspice library and sets its corner multipliers from the combined models' own parameters, which makes the two cards equal but for rs and a 16 V breakdown voltage.
 
-With complementary clocks each transfer switch is still on when its own node starts to fall, because MXNA pulls GA down only once B has risen a threshold above A, near the clock crossing. The charge that flows back in that time is roughly Vphi·t_edge/(8·Ron) for each switch and edge, and the input pair does the same on the other edge. The bench's 10 ns edges and 0.9 V clock need Ron above about 110 kohm for 0.04 pC over the four switches, which makes Ron·C larger than the 200 ns half period. Sizing can only move along this trade.
+    python3 study/stage/sweep.py chosen first first_aux_n1 first_reset_l1 plan --points ss-20,tt27,ff85 --jobs 6
+    python3 study/stage/extracted.py chosen t4.5_p14.5_q10.5   # then signoff run on each configuration it prints
+    python3 study/stage/chain.py chosen plan --jobs 6
 
-The sweep bears this out. Narrowing the transfer switch to 0.42 um and then lengthening it lowers reverse_pc steadily, and once it is long most of what is left flows back through the input pair (transfer_0.42_l5 against t5_i1.4). The auxiliary inverter matters less, because the gate is driven from the next stage's node, which falls together with A. A weaker MXPA (L = 1 um) takes up to 18 % off at ff and 85 C from the starting sizes, and nothing on top of t5_i1.4.
+`sweep.py` runs the bench on each variant's schematic with the wells of the present layout. `extracted.py` draws each variant with the stage's layout generator and writes a copy of `signoff/pump5.toml` that points at it, so that `signoff run ... --only drc,lvs,pex,spec` judges its extracted netlist. Work files go to `build/study/stage/`.
 
 ## Schematic results
 
-Variants change the starting sizes (every switch W = 1 um and L = 0.35 um, auxiliary devices 0.42/0.35). Sizes are W/L in um, all with nf = 1, and the names tN_iM give the transfer and input lengths of the 0.42 um devices. The run took 747 CPU seconds (381 s on 2 cores).
+Sizes are W/L in um with nf = 1, and control capacitors are one unit of the side given. The chosen sizes are input 3.5/0.35, clamp 0.42/0.35, reset 0.42/1, transfer 3.5/0.35, auxiliary devices 0.42/0.35, CPA and CPB 12 um and CQA and CQB 9 um. The sweep run below took 12.1 CPU minutes (2 min 21 s on 6 cores).
 
-| variant | changes | PVT | gain_v | rout_kohm | cs_ratio | reverse_pc |
-| --- | --- | --- | --- | --- | --- | --- |
-| start | none | ss -20 C | 0.777 | 50 | 0.0026 | 0.385 |
-| start | none | tt 27 C | 0.753 | 55 | 0.0030 | 0.497 |
-| start | none | ff 85 C | 0.728 | 60 | 0.0031 | 0.643 |
-| transfer_0.42 | transfer 0.42/0.35 | ss -20 C | 0.801 | 63 | 0.0024 | 0.208 |
-| transfer_0.42 | transfer 0.42/0.35 | tt 27 C | 0.782 | 65 | 0.0027 | 0.301 |
-| transfer_0.42 | transfer 0.42/0.35 | ff 85 C | 0.760 | 70 | 0.0029 | 0.438 |
-| transfer_2 | transfer 2/0.35 | ss -20 C | 0.733 | 41 | 0.0032 | 0.635 |
-| transfer_2 | transfer 2/0.35 | tt 27 C | 0.706 | 45 | 0.0034 | 0.741 |
-| transfer_2 | transfer 2/0.35 | ff 85 C | 0.678 | 50 | 0.0036 | 0.873 |
-| transfer_0.42_l1.4 | transfer 0.42/1.4 | ss -20 C | 0.791 | 95 | 0.0027 | 0.098 |
-| transfer_0.42_l1.4 | transfer 0.42/1.4 | tt 27 C | 0.782 | 93 | 0.0029 | 0.141 |
-| transfer_0.42_l1.4 | transfer 0.42/1.4 | ff 85 C | 0.768 | 96 | 0.0031 | 0.215 |
-| transfer_0.42_l2.8 | transfer 0.42/2.8 | ss -20 C | 0.754 | 156 | 0.0029 | 0.060 |
-| transfer_0.42_l2.8 | transfer 0.42/2.8 | tt 27 C | 0.748 | 145 | 0.0034 | 0.092 |
-| transfer_0.42_l2.8 | transfer 0.42/2.8 | ff 85 C | 0.738 | 143 | 0.0034 | 0.141 |
-| transfer_0.42_l5 | transfer 0.42/5 | ss -20 C | 0.671 | 316 | 0.0036 | 0.047 |
-| transfer_0.42_l5 | transfer 0.42/5 | tt 27 C | 0.677 | 274 | 0.0037 | 0.073 |
-| transfer_0.42_l5 | transfer 0.42/5 | ff 85 C | 0.670 | 252 | 0.0044 | 0.106 |
-| transfer_0.42_l8 | transfer 0.42/8 | ss -20 C | 0.451 | 1058 | 0.0043 | 0.045 |
-| transfer_0.42_l8 | transfer 0.42/8 | tt 27 C | 0.530 | 699 | 0.0048 | 0.070 |
-| transfer_0.42_l8 | transfer 0.42/8 | ff 85 C | 0.548 | 525 | 0.0047 | 0.098 |
-| input_0.42 | input 0.42/0.35 | ss -20 C | 0.777 | 53 | 0.0019 | 0.367 |
-| input_0.42 | input 0.42/0.35 | tt 27 C | 0.754 | 56 | 0.0022 | 0.474 |
-| input_0.42 | input 0.42/0.35 | ff 85 C | 0.730 | 61 | 0.0023 | 0.592 |
-| input_2 | input 2/0.35 | ss -20 C | 0.774 | 49 | 0.0039 | 0.419 |
-| input_2 | input 2/0.35 | tt 27 C | 0.750 | 53 | 0.0044 | 0.543 |
-| input_2 | input 2/0.35 | ff 85 C | 0.722 | 57 | 0.0045 | 0.708 |
-| input_0.42_l1.4 | input 0.42/1.4 | ss -20 C | 0.760 | 74 | 0.0029 | 0.319 |
-| input_0.42_l1.4 | input 0.42/1.4 | tt 27 C | 0.740 | 74 | 0.0032 | 0.423 |
-| input_0.42_l1.4 | input 0.42/1.4 | ff 85 C | 0.722 | 77 | 0.0036 | 0.525 |
-| aux_n1 | aux_n 1/0.35 | ss -20 C | 0.775 | 51 | 0.0039 | 0.383 |
-| aux_n1 | aux_n 1/0.35 | tt 27 C | 0.752 | 55 | 0.0042 | 0.489 |
-| aux_n1 | aux_n 1/0.35 | ff 85 C | 0.727 | 60 | 0.0047 | 0.632 |
-| aux_p1 | aux_p 1/0.35 | ss -20 C | 0.777 | 50 | 0.0031 | 0.394 |
-| aux_p1 | aux_p 1/0.35 | tt 27 C | 0.753 | 55 | 0.0034 | 0.510 |
-| aux_p1 | aux_p 1/0.35 | ff 85 C | 0.726 | 58 | 0.0037 | 0.666 |
-| aux_p_l1 | aux_p 0.42/1 | ss -20 C | 0.768 | 49 | 0.0031 | 0.379 |
-| aux_p_l1 | aux_p 0.42/1 | tt 27 C | 0.745 | 53 | 0.0034 | 0.458 |
-| aux_p_l1 | aux_p 0.42/1 | ff 85 C | 0.719 | 60 | 0.0037 | 0.533 |
-| aux_n1_p_l1 | aux_n 1/0.35, aux_p 0.42/1 | ss -20 C | 0.765 | 49 | 0.0043 | 0.384 |
-| aux_n1_p_l1 | aux_n 1/0.35, aux_p 0.42/1 | tt 27 C | 0.743 | 54 | 0.0048 | 0.454 |
-| aux_n1_p_l1 | aux_n 1/0.35, aux_p 0.42/1 | ff 85 C | 0.718 | 60 | 0.0051 | 0.524 |
-| t3_i1.4 | transfer 0.42/3, input 0.42/1.4 | ss -20 C | 0.727 | 215 | 0.0031 | 0.024 |
-| t3_i1.4 | transfer 0.42/3, input 0.42/1.4 | tt 27 C | 0.732 | 184 | 0.0035 | 0.038 |
-| t3_i1.4 | transfer 0.42/3, input 0.42/1.4 | ff 85 C | 0.730 | 176 | 0.0039 | 0.054 |
-| t4_i1.4 | transfer 0.42/4, input 0.42/1.4 | ss -20 C | 0.686 | 318 | 0.0033 | 0.017 |
-| t4_i1.4 | transfer 0.42/4, input 0.42/1.4 | tt 27 C | 0.699 | 250 | 0.0037 | 0.027 |
-| t4_i1.4 | transfer 0.42/4, input 0.42/1.4 | ff 85 C | 0.699 | 227 | 0.0042 | 0.040 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | ss -20 C | 0.667 | 383 | 0.0034 | 0.016 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | tt 27 C | 0.685 | 283 | 0.0038 | 0.025 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | ff 85 C | 0.687 | 250 | 0.0043 | 0.036 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | ss -20 C | 0.634 | 508 | 0.0038 | 0.015 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | tt 27 C | 0.662 | 317 | 0.0039 | 0.023 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | ff 85 C | 0.666 | 288 | 0.0048 | 0.033 |
-| t6_i1.4 | transfer 0.42/6, input 0.42/1.4 | ss -20 C | 0.557 | 1027 | 0.0037 | 0.013 |
-| t6_i1.4 | transfer 0.42/6, input 0.42/1.4 | tt 27 C | 0.618 | 462 | 0.0041 | 0.021 |
-| t6_i1.4 | transfer 0.42/6, input 0.42/1.4 | ff 85 C | 0.629 | 361 | 0.0047 | 0.030 |
-| t4.6_i1.2 | transfer 0.42/4.6, input 0.42/1.2 | ss -20 C | 0.667 | 367 | 0.0035 | 0.018 |
-| t4.6_i1.2 | transfer 0.42/4.6, input 0.42/1.2 | tt 27 C | 0.684 | 282 | 0.0036 | 0.027 |
-| t4.6_i1.2 | transfer 0.42/4.6, input 0.42/1.2 | ff 85 C | 0.684 | 252 | 0.0039 | 0.039 |
-| t5_i1 | transfer 0.42/5, input 0.42/1 | ss -20 C | 0.657 | 389 | 0.0035 | 0.019 |
-| t5_i1 | transfer 0.42/5, input 0.42/1 | tt 27 C | 0.674 | 300 | 0.0035 | 0.029 |
-| t5_i1 | transfer 0.42/5, input 0.42/1 | ff 85 C | 0.675 | 267 | 0.0042 | 0.041 |
-| t5_i1.7 | transfer 0.42/5, input 0.42/1.7 | ss -20 C | 0.609 | 689 | 0.0041 | 0.012 |
-| t5_i1.7 | transfer 0.42/5, input 0.42/1.7 | tt 27 C | 0.650 | 355 | 0.0042 | 0.020 |
-| t5_i1.7 | transfer 0.42/5, input 0.42/1.7 | ff 85 C | 0.658 | 309 | 0.0052 | 0.028 |
-| t5_i2 | transfer 0.42/5, input 0.42/2 | ss -20 C | 0.554 | 1883 | 0.0043 | 0.009 |
-| t5_i2 | transfer 0.42/5, input 0.42/2 | tt 27 C | 0.636 | 408 | 0.0045 | 0.017 |
-| t5_i2 | transfer 0.42/5, input 0.42/2 | ff 85 C | 0.648 | 336 | 0.0053 | 0.025 |
-| t5_i1.4_aux_n1 | transfer 0.42/5, input 0.42/1.4, aux_n 1/0.35 | ss -20 C | 0.630 | 526 | 0.0047 | 0.014 |
-| t5_i1.4_aux_n1 | transfer 0.42/5, input 0.42/1.4, aux_n 1/0.35 | tt 27 C | 0.660 | 322 | 0.0052 | 0.023 |
-| t5_i1.4_aux_n1 | transfer 0.42/5, input 0.42/1.4, aux_n 1/0.35 | ff 85 C | 0.664 | 291 | 0.0058 | 0.032 |
-| t5_i1.4_aux_p1 | transfer 0.42/5, input 0.42/1.4, aux_p 1/0.35 | ss -20 C | 0.631 | 522 | 0.0043 | 0.014 |
-| t5_i1.4_aux_p1 | transfer 0.42/5, input 0.42/1.4, aux_p 1/0.35 | tt 27 C | 0.660 | 321 | 0.0044 | 0.023 |
-| t5_i1.4_aux_p1 | transfer 0.42/5, input 0.42/1.4, aux_p 1/0.35 | ff 85 C | 0.664 | 290 | 0.0050 | 0.033 |
-| t5_i1.4_aux_p_l1 | transfer 0.42/5, input 0.42/1.4, aux_p 0.42/1 | ss -20 C | 0.629 | 528 | 0.0040 | 0.016 |
-| t5_i1.4_aux_p_l1 | transfer 0.42/5, input 0.42/1.4, aux_p 0.42/1 | tt 27 C | 0.659 | 324 | 0.0048 | 0.025 |
-| t5_i1.4_aux_p_l1 | transfer 0.42/5, input 0.42/1.4, aux_p 0.42/1 | ff 85 C | 0.663 | 291 | 0.0054 | 0.033 |
+| variant | changes from the chosen sizes | PVT | f | gain_v | budget_ratio | rout_kohm | cs_ratio | reverse_pc | junction_v | transfer_tau | refill_tau | swing_ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| chosen | none | ss -20 C | 2 MHz | 0.3559 | 1.000 | 88.1 | 0.0140 | 0.0089 | 0.445 | 10 | 10 | 0.953 |
+| chosen | none | ss -20 C | 8 MHz | 0.4219 | 1.000 | 22.2 | 0.0140 | 0.0084 | 0.507 | 4.07 | 4.80 | 0.958 |
+| chosen | none | tt 27 C | 2 MHz | 0.3446 | 0.999 | 99.3 | 0.0141 | 0.0093 | 0.277 | 10 | 10 | 0.940 |
+| chosen | none | tt 27 C | 8 MHz | 0.4191 | 1.000 | 24.9 | 0.0141 | 0.0093 | 0.346 | 4.86 | 5.26 | 0.942 |
+| chosen | none | ff 85 C | 2 MHz | 0.3318 | 0.999 | 112.3 | 0.0134 | 0.0096 | 0.117 | 10 | 10 | 0.916 |
+| chosen | none | ff 85 C | 8 MHz | 0.4160 | 1.000 | 28.2 | 0.0134 | 0.0098 | 0.182 | 5.39 | 5.64 | 0.927 |
+| first | input 3/0.35, transfer 3/0.35, reset 0.42/0.35, CQ 7 um | ss -20 C | 2 MHz | 0.3556 | 0.999 | 88.4 | 0.0138 | 0.0077 | 0.449 | 10 | 10 | 0.924 |
+| first | same | ss -20 C | 8 MHz | 0.4217 | 1.000 | 22.4 | 0.0138 | 0.0069 | 0.505 | 3.61 | 4.14 | 0.950 |
+| first | same | tt 27 C | 2 MHz | 0.3449 | 0.999 | 99.2 | 0.0138 | 0.0081 | 0.290 | 10 | 10 | 0.869 |
+| first | same | tt 27 C | 8 MHz | 0.4190 | 1.000 | 25.1 | 0.0138 | 0.0078 | 0.345 | 4.28 | 4.56 | 0.917 |
+| first | same | ff 85 C | 2 MHz | 0.3320 | 0.999 | 112.3 | 0.0135 | 0.0083 | 0.139 | 10 | 10 | 0.792 |
+| first | same | ff 85 C | 8 MHz | 0.4160 | 1.000 | 28.2 | 0.0135 | 0.0083 | 0.188 | 4.74 | 4.92 | 0.867 |
+| first_aux_n1 | first, and aux_n 1/0.35 | ss -20 C | 2 MHz | 0.3554 | 0.999 | 88.3 | 0.0144 | 0.0075 | 0.453 | 10 | 10 | 0.917 |
+| first_aux_n1 | same | ss -20 C | 8 MHz | 0.4213 | 0.999 | 22.4 | 0.0144 | 0.0068 | 0.505 | 3.55 | 4.12 | 0.942 |
+| first_aux_n1 | same | tt 27 C | 2 MHz | 0.3445 | 0.999 | 99.1 | 0.0145 | 0.0080 | 0.294 | 10 | 10 | 0.861 |
+| first_aux_n1 | same | tt 27 C | 8 MHz | 0.4186 | 0.999 | 25.1 | 0.0145 | 0.0077 | 0.348 | 4.24 | 4.54 | 0.907 |
+| first_aux_n1 | same | ff 85 C | 2 MHz | 0.3316 | 0.999 | 112.2 | 0.0147 | 0.0083 | 0.143 | 10 | 10 | 0.785 |
+| first_aux_n1 | same | ff 85 C | 8 MHz | 0.4155 | 1.000 | 28.2 | 0.0147 | 0.0082 | 0.193 | 4.71 | 4.89 | 0.856 |
+| first_reset_l1 | first, and reset 0.42/1 | ss -20 C | 2 MHz | 0.3557 | 0.999 | 88.4 | 0.0138 | 0.0077 | 0.443 | 10 | 10 | 0.940 |
+| first_reset_l1 | same | ss -20 C | 8 MHz | 0.4217 | 1.000 | 22.4 | 0.0138 | 0.0068 | 0.500 | 3.55 | 4.10 | 0.957 |
+| first_reset_l1 | same | tt 27 C | 2 MHz | 0.3449 | 0.999 | 99.2 | 0.0138 | 0.0080 | 0.274 | 10 | 10 | 0.909 |
+| first_reset_l1 | same | tt 27 C | 8 MHz | 0.4190 | 1.000 | 25.1 | 0.0138 | 0.0077 | 0.338 | 4.21 | 4.52 | 0.938 |
+| first_reset_l1 | same | ff 85 C | 2 MHz | 0.3320 | 0.999 | 112.3 | 0.0135 | 0.0082 | 0.117 | 10 | 10 | 0.866 |
+| first_reset_l1 | same | ff 85 C | 8 MHz | 0.4160 | 1.000 | 28.3 | 0.0135 | 0.0082 | 0.175 | 4.67 | 4.87 | 0.911 |
+| plan | input and transfer 1/0.35, reset 0.42/0.35, CP and CQ 7 um | ss -20 C | 2 MHz | 0.3563 | 1.000 | 88.2 | 0.0126 | 0.0023 | 0.357 | 9.38 | 10 | 0.929 |
+| plan | same | ss -20 C | 8 MHz | 0.4036 | 0.955 | 40.9 | 0.0126 | 0.0018 | 0.410 | 0.95 | 1.16 | 0.943 |
+| plan | same | tt 27 C | 2 MHz | 0.3454 | 1.000 | 99.0 | 0.0125 | 0.0024 | 0.201 | 10 | 10 | 0.878 |
+| plan | same | tt 27 C | 8 MHz | 0.4046 | 0.964 | 39.8 | 0.0125 | 0.0017 | 0.252 | 1.18 | 1.36 | 0.922 |
+| plan | same | ff 85 C | 2 MHz | 0.3325 | 0.999 | 112.2 | 0.0120 | 0.0025 | 0.115 | 10 | 10 | 0.805 |
+| plan | same | ff 85 C | 8 MHz | 0.4042 | 0.970 | 40.4 | 0.0120 | 0.0016 | 0.101 | 1.39 | 1.54 | 0.876 |
 
-No variant with the input pair at its starting size meets the reverse-charge row. The closest, transfer_0.42_l8, stays at 0.045 to 0.098 pC and loses the gain at ss. At the nine points (269 CPU seconds) the schematic gives the following for the two leading candidates.
-
-| variant | changes | PVT | gain_v | rout_kohm | cs_ratio | reverse_pc |
-| --- | --- | --- | --- | --- | --- | --- |
-| start | none | ss -20 C | 0.777 | 50 | 0.0026 | 0.385 |
-| start | none | ss 27 C | 0.775 | 51 | 0.0027 | 0.419 |
-| start | none | ss 85 C | 0.774 | 52 | 0.0027 | 0.456 |
-| start | none | tt -20 C | 0.755 | 53 | 0.0029 | 0.460 |
-| start | none | tt 27 C | 0.753 | 55 | 0.0030 | 0.497 |
-| start | none | tt 85 C | 0.752 | 55 | 0.0029 | 0.539 |
-| start | none | ff -20 C | 0.729 | 56 | 0.0032 | 0.530 |
-| start | none | ff 27 C | 0.728 | 58 | 0.0032 | 0.574 |
-| start | none | ff 85 C | 0.728 | 60 | 0.0031 | 0.643 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | ss -20 C | 0.634 | 508 | 0.0038 | 0.015 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | ss 27 C | 0.586 | 632 | 0.0035 | 0.014 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | ss 85 C | 0.528 | 824 | 0.0038 | 0.014 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | tt -20 C | 0.694 | 286 | 0.0043 | 0.024 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | tt 27 C | 0.662 | 317 | 0.0039 | 0.023 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | tt 85 C | 0.624 | 395 | 0.0043 | 0.022 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | ff -20 C | 0.718 | 213 | 0.0042 | 0.036 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | ff 27 C | 0.695 | 246 | 0.0044 | 0.034 |
-| t5_i1.4 | transfer 0.42/5, input 0.42/1.4 | ff 85 C | 0.666 | 288 | 0.0048 | 0.033 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | ss -20 C | 0.667 | 383 | 0.0034 | 0.016 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | ss 27 C | 0.628 | 452 | 0.0034 | 0.015 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | ss 85 C | 0.581 | 582 | 0.0037 | 0.015 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | tt -20 C | 0.712 | 236 | 0.0041 | 0.027 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | tt 27 C | 0.685 | 283 | 0.0038 | 0.025 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | tt 85 C | 0.652 | 331 | 0.0041 | 0.024 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | ff -20 C | 0.731 | 185 | 0.0045 | 0.041 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | ff 27 C | 0.711 | 213 | 0.0042 | 0.038 |
-| t4.4_i1.4 | transfer 0.42/4.4, input 0.42/1.4 | ff 85 C | 0.687 | 250 | 0.0043 | 0.036 |
-
-On the schematic t5_i1.4 meets every row, with 28 mV of gain to spare at ss and 85 C and 4 fC of reverse charge at ff and -20 C. t4.4_i1.4 misses the reverse-charge row at ff and -20 C by 0.5 fC (0.0405 pC).
+The gain follows equations 8 and 9 within 0.2 % wherever the switches settle, and rout is 1/(2·(C + Cs)·f) (88 to 112 kohm at 2 MHz, with C from 2.9 pF at ss to 2.3 pF at ff). The 1 um switches of the plan's chain probe settle only about one time constant in the 17.5 ns window at 8 MHz and lose 3 to 4.5 % of the gain there, so the input and transfer switches went to 3.5 um. Each control node carries the gate of a 3.5 um switch, the gate of the previous stage's transfer switch (through its MXPA) and its wiring, so the control capacitors went from the plan's 0.1 pF to 0.30 pF (CP) and 0.17 pF (CQ). A reset at L = 1 um fights less with CW as it rises, which lifted the worst swing ratio from 0.792 to 0.866 at ff and 85 C and 2 MHz, and the larger CQ did the rest.
 
 ## Extracted results
 
-The sign-off judges the extracted netlist, so we drew five candidates with `--layout` and ran the bench through `signoff sim` at the nine points (50 to 67 s on 2 cores each). The layout adds about 35 fF to node A (cs_ratio 0.015 to 0.019) and 0.11 pF between A and CK1, and at ss the stage's current is so flat against its gain that this costs up to 90 mV. The reverse charge falls by 5 to 7 %.
+The sign-off judges the extracted netlist. The run below is `signoff run signoff/pump5.toml -v -j 6` on 2026-12-24 (2 min 29 s, 12.1 CPU minutes), on the layout of 4,085 um2. The layout adds about 30 fF to A, which takes Cs/C from 0.014 to 0.021 to 0.022, and about 16 fF of wiring to each control node, which costs about 0.05 of swing.
 
-| variant | worst gain_v | worst cs_ratio | worst reverse_pc |
-| --- | --- | --- | --- |
-| t5_i1.4 | 0.441 V at ss 85 C, missed | 0.0194 | 0.0342 pC |
-| t4_i1.4 | 0.569 V at ss 85 C | 0.0187 | 0.0419 pC at ff -20 C, missed |
-| t4.4_i1.4 | 0.527 V at ss 85 C | 0.0189 | 0.0382 pC at ff -20 C |
-| t4.6_i1.2 | 0.537 V at ss 85 C | 0.0188 | 0.0393 pC at ff -20 C |
-| t5_i1 | 0.524 V at ss 85 C | 0.0189 | 0.03999 pC at ff -20 C |
+| PVT | f | gain_v | budget_ratio | rout_kohm | c_pf | cs_ratio | reverse_pc | junction_v | transfer_tau | refill_tau | swing_ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss -20 C | 2 MHz | 0.3560 | 0.998 | 83.8 | 2.917 | 0.0209 | 0.0083 | 0.492 | 10 | 10 | 0.908 |
+| ss 27 C | 2 MHz | 0.3558 | 0.998 | 83.9 | 2.917 | 0.0216 | 0.0087 | 0.424 | 10 | 10 | 0.904 |
+| ss 85 C | 2 MHz | 0.3551 | 0.997 | 84.2 | 2.917 | 0.0224 | 0.0090 | 0.344 | 10 | 10 | 0.900 |
+| tt -20 C | 2 MHz | 0.3455 | 0.996 | 94.3 | 2.609 | 0.0210 | 0.0085 | 0.399 | 10 | 10 | 0.891 |
+| tt 27 C | 2 MHz | 0.3450 | 0.995 | 94.4 | 2.609 | 0.0217 | 0.0087 | 0.328 | 10 | 10 | 0.887 |
+| tt 85 C | 2 MHz | 0.3448 | 0.995 | 94.3 | 2.609 | 0.0225 | 0.0090 | 0.249 | 10 | 10 | 0.884 |
+| ff -20 C | 2 MHz | 0.3329 | 0.994 | 107.1 | 2.317 | 0.0210 | 0.0085 | 0.302 | 10 | 10 | 0.873 |
+| ff 27 C | 2 MHz | 0.3329 | 0.994 | 106.3 | 2.317 | 0.0217 | 0.0087 | 0.233 | 10 | 10 | 0.871 |
+| ff 85 C | 2 MHz | 0.3328 | 0.995 | 106.2 | 2.317 | 0.0224 | 0.0090 | 0.162 | 10 | 10 | 0.868 |
+| ss -20 C | 8 MHz | 0.4182 | 0.996 | 21.7 | 2.917 | 0.0209 | 0.0073 | 0.554 | 2.72 | 3.93 | 0.912 |
+| ss 27 C | 8 MHz | 0.4176 | 0.996 | 22.0 | 2.917 | 0.0216 | 0.0074 | 0.496 | 2.62 | 3.53 | 0.908 |
+| ss 85 C | 8 MHz | 0.4169 | 0.995 | 22.5 | 2.917 | 0.0224 | 0.0076 | 0.431 | 2.44 | 3.12 | 0.904 |
+| tt -20 C | 8 MHz | 0.4160 | 0.997 | 23.7 | 2.609 | 0.0210 | 0.0080 | 0.466 | 4.00 | 4.86 | 0.896 |
+| tt 27 C | 8 MHz | 0.4155 | 0.997 | 23.9 | 2.609 | 0.0217 | 0.0082 | 0.404 | 3.66 | 4.33 | 0.892 |
+| tt 85 C | 8 MHz | 0.4150 | 0.996 | 24.2 | 2.609 | 0.0225 | 0.0083 | 0.334 | 3.29 | 3.81 | 0.887 |
+| ff -20 C | 8 MHz | 0.4130 | 0.997 | 26.5 | 2.317 | 0.0210 | 0.0085 | 0.371 | 5.34 | 5.98 | 0.876 |
+| ff 27 C | 8 MHz | 0.4126 | 0.997 | 26.6 | 2.317 | 0.0217 | 0.0087 | 0.309 | 4.78 | 5.30 | 0.872 |
+| ff 85 C | 8 MHz | 0.4122 | 0.996 | 26.8 | 2.317 | 0.0224 | 0.0088 | 0.241 | 4.23 | 4.64 | 0.868 |
 
-## Choice
+Cs/C, reverse charge, the budget ratio and refill settling are met at every point and both frequencies. The other rows are missed, each for its own reason.
 
-We took t4.4_i1.4, transfer 0.42/4.4 and input 0.42/1.4 with the auxiliary devices left at 0.42/0.35, and wrote it into SIZES. On the extracted netlist it meets all three rows at the nine points with the most even margins of the candidates, 27 mV of gain at ss and 85 C and 1.8 fC of reverse charge at ff and -20 C. Both margins are a few percent, so any change to the layout's wiring on A, B, GA or GB needs the bench run again.
+- **Gain.** A stage on pump lines of VIN gains at most VIN·C/(C + Cs), 0.44 V here, so the row of 0.5 V, set for 0.9 V pump clocks, cannot be met in this architecture. The stage gains 0.333 to 0.356 V at 2 MHz and 0.412 to 0.418 V at 8 MHz, which is what equation 8 asks.
+- **Junction.** The worst junction is the drain of MXPA in its n-well (V(GA) - V(HA)) at every point, 0.49 V at 2 MHz and 0.55 V at 8 MHz at ss and -20 C. As CP1 falls and CW1 rises together, MXPA lets GA go once HA is within |Vtp| of XA, and MXNA takes GA only once XA is a threshold above A, so GA is left up to about Vtn + |Vtp|/2 - VB/2 plus the overdrive above the falling HA. The plan's two timing rules fight here: MXNA must take GA before HA falls (R27), but QA cannot rise while PA is high, because MQA, gated by PA, resets it.
+- **Control swing.** At ff the kit's MIM is 11 % low and the same gates load it, so PA reaches 0.781 V and QA 0.789 V above IN (0.868 of VB), and tt misses by 0.01 to 0.02.
+- **Transfer settling at 8 MHz.** MSA settles 2.44 time constants at ss and 85 C in the 17.5 ns flat top. The same extracted netlist settles 3.98 at 7 MHz and 6.03 at 6 MHz (stage bench run by hand on that run's ss 85 C netlist, 5 ns edges and 10 ns overlap).
 
-| PVT | gain_v | rout_kohm | c_pf | cs_ratio | reverse_pc |
-| --- | --- | --- | --- | --- | --- |
-| ss -20 C | 0.621 | 607 | 2.92 | 0.0151 | 0.0186 |
-| ss 27 C | 0.577 | 790 | 2.92 | 0.0150 | 0.0165 |
-| ss 85 C | 0.527 | 926 | 2.92 | 0.0150 | 0.0150 |
-| tt -20 C | 0.686 | 268 | 2.61 | 0.0168 | 0.0288 |
-| tt 27 C | 0.658 | 312 | 2.61 | 0.0165 | 0.0261 |
-| tt 85 C | 0.624 | 383 | 2.61 | 0.0168 | 0.0242 |
-| ff -20 C | 0.711 | 203 | 2.32 | 0.0185 | 0.0382 |
-| ff 27 C | 0.690 | 237 | 2.32 | 0.0186 | 0.0354 |
-| ff 85 C | 0.665 | 273 | 2.32 | 0.0189 | 0.0335 |
+## Attempts on the missed rows
 
-## Cost in output resistance
+| attempt | sizes | area (um2) | worst transfer_tau at 8 MHz | worst swing_ratio | worst junction_v | run |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | first: input and transfer 3/0.35, reset 0.42/0.35, CP 12 um, CQ 7 um | (not drawn) | 3.61 (ss -20 C, schematic) | 0.792 (ff 85 C, schematic) | 0.505 (schematic) | sweep above |
+| 2 | chosen: input and transfer 3.5/0.35, reset 0.42/1, CP 12 um, CQ 9 um | 4,085 | 2.44 (ss 85 C) | 0.868 (ff 85 C) | 0.554 | sign-off run above |
+| 3 | transfer 4.5/0.35, CP 14.5 um, CQ 10.5 um, the rest chosen | 4,905 | 3.43 (ss 85 C) | 0.893 (ff 85 C) | 0.579 | `signoff run build/study/stage/extracted/t4.5_p14.5_q10.5/stage_t4.5_p14.5_q10.5.toml --only drc,lvs,pex,spec -v -j 6` |
 
-The price of meeting the reverse-charge row is the stage's output resistance, 200 to 930 kohm extracted against 50 to 60 kohm at the starting sizes and 80 kohm for an ideal stage (1/(2·f·C)). `chain.py` shows what that does to the block, with five schematic stages from 0 V, ideal clocks and the last stage's high rails on VOUT + CK in place of the extra circuit (273 CPU seconds).
+Attempt 3 meets settling at 8 MHz but still misses the swing at ff and 85 C and takes 17 % more area than the stage's 4,200 um2, because its wider control capacitors no longer fit the row beside each other. For the junction we also tried MXNA at 1 um (0.345 to 0.348 V at tt and 8 MHz on the schematic), MQA at L = 1 um (0.345 to 0.338 V) and the timing itself on the schematic at tt and 27 C, 8 MHz, in probes that are not committed. CW1 lagging CP1's fall by a full ramp gave 0.269 V there but leaves GA at |Vtp| above HA, which R27 found to be 0.34 V at ss and -20 C. CW1 leading by half a ramp gave 0.489 V with reset 0.42/0.35, and 0.283 V at ss and -20 C with reset 0.42/1, but the reset then fights CW1 and the swing falls to 0.837 of VB.
 
-| sizes | PVT | VOUT at 20 us | 50 us | 100 us | 200 us |
-| --- | --- | --- | --- | --- | --- |
-| start | ss -20 C | 2.45 V | 4.24 V | 4.33 V | 4.33 V |
-| start | ss 85 C | 2.91 V | 4.27 V | 4.32 V | 4.32 V |
-| t5_i1.4 | ss -20 C | 1.03 V | 1.82 V | 2.65 V | 3.47 V |
-| t5_i1.4 | ss 85 C | 1.20 V | 1.97 V | 2.52 V | 3.00 V |
-| t4.4_i1.4 | ss -20 C | 1.10 V | 1.98 V | 2.90 V | 3.71 V |
-| t4.4_i1.4 | ss 85 C | 1.24 V | 2.07 V | 2.70 V | 3.26 V |
+We take the chosen sizes, which meet the area row, and leave the three missed rows on the pending list with these figures. Meeting all of them needs a change to the plan: an upper end of the band near 7 MHz, or a larger stage, for settling and swing, and CW1 leading CP1's fall with a reset that is off while CW1 rises for the junction.
 
-With the starting sizes the chain settles within 50 us. With the chosen sizes it is still rising at 200 us and reaches 90 % of its settled value (about 0.45 V plus five gains) between 100 and 200 us, so rise_90 (50 us) would fail at ss by a factor of about 3 even before the booster's droop. vout_1ua keeps its margin. The stage rows and rise_90 cannot both be met by sizing at these clock edges. What moves the trade is the edge, not the devices, because the reverse charge scales with t_edge and the transfer time does not.
+## Five stages
 
-## Junctions
+`chain.py` runs five schematic stages from 0 V on the same ideal lines, the last stage's H and X inputs following the control lines from VOUT, with 20 pF and 1 uA on VOUT and no well diodes. The run below took 13.0 CPU minutes (3 min 23 s on 6 cores).
 
-junction_v is the largest forward bias over the last four settled cycles of every junction between two nodes of the stage, interpolated to 1 uA like the gain. The junctions are pockets A and B to the deep n-well at OUT (and the sources of MSA and MSB), pocket IN to the deep n-well, the drains of MNA and MNB in pocket IN, the drains of MXNA and MXNB in their pockets, and the drains of MXPA and MXPB in their n-wells. GA and GB are read through two extra ports of the bench's probed copy of the stage, and the bench's log names the junction that sets the figure.
+| sizes | PVT | f | VOUT at 20 us | 50 us | 100 us | 150 us | t90 (us) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| chosen | ss -20 C | 2 MHz | 1.728 | 2.195 | 2.255 | 2.256 | 31.3 |
+| chosen | ss -20 C | 8 MHz | 2.578 | 2.587 | 2.587 | 2.587 | 8.0 |
+| chosen | ss 85 C | 2 MHz | 1.727 | 2.193 | 2.253 | 2.255 | 31.3 |
+| chosen | ss 85 C | 8 MHz | 2.573 | 2.584 | 2.584 | 2.584 | 8.2 |
+| plan | ss -20 C | 2 MHz | 1.744 | 2.198 | 2.252 | 2.254 | 30.6 |
+| plan | ss -20 C | 8 MHz | 2.401 | 2.496 | 2.497 | 2.497 | 13.9 |
+| plan | ss 85 C | 2 MHz | 1.743 | 2.197 | 2.251 | 2.253 | 30.6 |
+| plan | ss 85 C | 8 MHz | 2.325 | 2.464 | 2.466 | 2.466 | 15.9 |
 
-We ran `signoff sim signoff/pump5.toml stage -j 2` on the extracted chosen sizes (53 s on 2 cores, 94 CPU seconds), and for comparison `signoff sim` on the extracted starting sizes and t4_i1.4, each drawn with `python3 study/stage/sweep.py --layout` (43 s and 48 s). The chosen sizes miss stage_junction at ss and 85 C by 29 mV. Their worst junction is A or B to OUT at every point. A pumped node peaks 0.86 to 0.88 V above IN at the start of its transfer phase, so its pocket rises above the deep n-well by that peak less the gain, and the row needs a gain of about 0.56 V at ss and 85 C where the chosen sizes give 0.527 V. t4_i1.4 meets the junction row with 0.287 V at ss and 85 C, but misses stage_reverse_charge at ff and -20 C, so neither meets all four rows. The other three drawn candidates give less gain at ss and 85 C (0.441 to 0.537 V) and were not rerun. With the starting sizes the worst junction at ss and -20 C and 27 C is the drain of MXPB (GB to HB), at up to 0.226 V, and it reaches 0.243 V at ss and -20 C with t4_i1.4.
+VOUT changed by 0.01 % or less over the last 20 us of every run. The pump's share of rise_90 is 31.3 us at 2 MHz against the 35 us it may take, and 8.2 us at 8 MHz. Both ends keep vout_1ua's margin (2.25 V and 2.58 V against 1.6 V).
 
-| sizes | PVT | gain_v | reverse_pc | junction_v | worst junction |
-| --- | --- | --- | --- | --- | --- |
-| chosen (t4.4_i1.4) | ss -20 C | 0.621 | 0.0186 | 0.248 | V(A) - V(OUT) |
-| chosen (t4.4_i1.4) | ss 27 C | 0.577 | 0.0165 | 0.285 | V(A) - V(OUT) |
-| chosen (t4.4_i1.4) | ss 85 C | 0.527 | 0.0150 | 0.329, missed | V(A) - V(OUT) |
-| chosen (t4.4_i1.4) | tt -20 C | 0.686 | 0.0288 | 0.187 | V(B) - V(OUT) |
-| chosen (t4.4_i1.4) | tt 27 C | 0.658 | 0.0261 | 0.211 | V(A) - V(OUT) |
-| chosen (t4.4_i1.4) | tt 85 C | 0.624 | 0.0242 | 0.240 | V(A) - V(OUT) |
-| chosen (t4.4_i1.4) | ff -20 C | 0.711 | 0.0382 | 0.165 | V(B) - V(OUT) |
-| chosen (t4.4_i1.4) | ff 27 C | 0.690 | 0.0354 | 0.183 | V(B) - V(OUT) |
-| chosen (t4.4_i1.4) | ff 85 C | 0.665 | 0.0335 | 0.206 | V(B) - V(OUT) |
-| t4_i1.4 | ss -20 C | 0.648 | 0.0214 | 0.243 | V(GB) - V(HB) |
-| t4_i1.4 | ss 85 C | 0.569 | 0.0166 | 0.287 | V(A) - V(OUT) |
-| t4_i1.4 | ff -20 C | 0.721 | 0.0419, missed | 0.156 | V(B) - V(OUT) |
-| start | ss -20 C | 0.735 | 0.530 | 0.226 | V(GB) - V(HB) |
-| start | ss 27 C | 0.745 | 0.491 | 0.166 | V(GB) - V(HB) |
-| start | ss 85 C | 0.750 | 0.478 | 0.136 | V(A) - V(OUT) |
-| start | tt -20 C | 0.725 | 0.509 | 0.154 | V(B) - V(OUT) |
-| start | tt 27 C | 0.730 | 0.507 | 0.153 | V(A) - V(OUT) |
-| start | tt 85 C | 0.733 | 0.520 | 0.153 | V(A) - V(OUT) |
-| start | ff -20 C | 0.706 | 0.528 | 0.169 | V(B) - V(OUT) |
-| start | ff 27 C | 0.709 | 0.550 | 0.170 | V(A) - V(OUT) |
-| start | ff 85 C | 0.711 | 0.605 | 0.174 | V(A) - V(OUT) |
+## Earlier form, side by side
+
+The first stage followed the paper's Fig. 5 on complementary 0.9 V clocks at 2.5 MHz with 10 ns edges, eight transistors and no control nodes. Its figures below come from the extracted runs of the earlier study (2026-12-24, before this change).
+
+| | earlier form | present form |
+| --- | --- | --- |
+| devices | 8 transistors, CA and CB | 12 transistors, CA, CB, CPA, CPB, CQA, CQB |
+| input pair | 0.42/1.4 | 3.5/0.35 |
+| transfer switches | 0.42/4.4 | 3.5/0.35 |
+| auxiliary devices | 0.42/0.35 | 0.42/0.35 |
+| clamps, resets | none | 0.42/0.35, 0.42/1 |
+| control capacitors | none | 12 um (CP), 9 um (CQ) |
+| area | 4,049 um2 | 4,085 um2 |
+| gain at 1 uA | 0.527 to 0.711 V (2.5 MHz, 0.9 V clocks) | 0.333 to 0.356 V (2 MHz), 0.412 to 0.418 V (8 MHz) |
+| rout | 203 to 926 kohm | 84 to 107 kohm (2 MHz), 22 to 27 kohm (8 MHz) |
+| Cs/C | 0.0150 to 0.0189 | 0.0209 to 0.0225 |
+| reverse charge a cycle | 0.0150 to 0.0382 pC | 0.0073 to 0.0090 pC |
+| worst junction | 0.329 V (A to OUT, ss 85 C) | 0.554 V (GA to HA, ss -20 C, 8 MHz) |
+| five stages, t90 at ss -20 C | 100 to 200 us | 31.3 us (2 MHz), 8.0 us (8 MHz) |
+
+The earlier form met its reverse-charge row only with switches of several hundred kohm, because its switches changed state at the crossing of the clock edges. With overlapping pump lines and nested control pulses no switch conducts while its node moves, so the switches could grow to 3.5 um at L = 0.35 um, the stage output resistance fell to the ideal 1/(2·(C + Cs)·f), and the reverse charge fell by two to four times at the same time.
 
 ## Not run
 
-- The real booster clock, whose edges and amplitude differ from the ideal 0 to 0.9 V clock with 10 ns edges.
+- Real line drivers, whose edges and levels differ from the ideal lines.
 - Corners sf and fs, and mismatch.
-- The chain on extracted stages.
-- The pocket to deep n-well diodes. Magic extracts neither them nor the deep n-well to substrate diode (case S3 of the design review), so a pocket biased past the row is neither clamped nor loaded by its diode in these runs, and the bench reports the voltage, not the current.
+- The chain on extracted stages, and the chain with the well diodes.
