@@ -27,7 +27,7 @@ Ports
      - stage input (VIN or the OUT of the stage before) on the left edge, output and deep n-well on the right edge, one track
    * - A, B
      - met4
-     - pumped nodes, on the top plates of CA and CB
+     - pumped nodes, inside the cell: A on its strap down from CA to pocket A, B on its drop up from CB
    * - PA, PB, QA, QB
      - met4
      - control nodes, on the left edge; the stage before takes them as its HA, HB, XA and XB
