@@ -33,13 +33,17 @@ def build(name, path):
     builder, sizes = CELLS[name]
     layout = db.Layout()
     layout.dbu = tech.DBU
-    cell = builder(layout, name, **sizes)
+    return write(builder(layout, name, **sizes), path)
+
+
+def write(cell, path):
+    """Write one cell and everything below it to a GDS file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False  # the same sizes give the same bytes
     options.add_cell(cell.cell_index())
-    layout.write(str(path), options)
+    cell.layout().write(str(path), options)
     return path
 
 

@@ -657,13 +657,14 @@ def _stage_nets(stage, index):
 def transient_deck(header, netlist, probes, timing, gains, cycles, data):
     """Three stages in series for each level of OUT, all on the same lines; the middle one is measured."""
     vin, vb = timing.vin, timing.vb
+    shared = " ".join(line.lower() for line in LINES)
     copies, columns = [], []
     for index, gain in enumerate(gains):
         levels = {stage: vin + step * gain for step, stage in enumerate(STAGES)}  # IN of each stage
         after = vin + 3 * gain
         nets = {stage: _stage_nets(stage, index) for stage in STAGES}
         before, device, following = nets["p"], nets["d"], nets["n"]
-        lines = " ".join(f"{line.lower()}_{index}" for line in LINES)
+        probed_lines = " ".join(f"{line.lower()}_{index}" for line in LINES)
 
         # Each node starts where it sits as CK1 starts to rise: A refilled to IN, B passed to OUT, the P nodes at IN
         # and the Q nodes high. The operating point alone left a P node 0.6 V below IN, and the forward pocket and
@@ -680,9 +681,9 @@ vout{index} out{index} 0 {levels['n']}
 vload{index} dut{index} out{index} 0
 vnext{index} next{index} 0 {after}
 {chr(10).join(f"vl{line.lower()}_{index} {line.lower()} {line.lower()}_{index} 0" for line in LINES)}
-xbefore{index} in mid{index} {' '.join(before.values())} {device['PA']} {device['PB']} {device['QA']} {device['QB']} ck1 ck2 cp1 cp2 cw1 cw2 0 {CELL}
-xdut{index} mid{index} dut{index} {' '.join(device.values())} {following['PA']} {following['PB']} {following['QA']} {following['QB']} {lines} 0 ga{index} gb{index} {PROBED}
-xafter{index} out{index} next{index} {' '.join(following.values())} ha{index} hb{index} xa{index} xb{index} ck1 ck2 cp1 cp2 cw1 cw2 0 {CELL}
+xbefore{index} in mid{index} {' '.join(before.values())} {device['PA']} {device['PB']} {device['QA']} {device['QB']} {shared} 0 {CELL}
+xdut{index} mid{index} dut{index} {' '.join(device.values())} {following['PA']} {following['PB']} {following['QA']} {following['QB']} {probed_lines} 0 ga{index} gb{index} {PROBED}
+xafter{index} out{index} next{index} {' '.join(following.values())} ha{index} hb{index} xa{index} xb{index} {shared} 0 {CELL}
 vha{index} ha{index} 0 {timing.pulse_of("CP1", after)}
 vhb{index} hb{index} 0 {timing.pulse_of("CP2", after)}
 vxa{index} xa{index} 0 {timing.pulse_of("CW1", after)}
@@ -710,8 +711,8 @@ vin in 0 {vin}
 * The stage after the device has its OUT held one gain higher, and its control inputs follow the lines from there.
 * They are pulse sources of their own, because a controlled source on the line stopped ngspice on "timestep too small".
 {chr(10).join(copies)}
-* Gear integration, because the trapezoidal rule stopped on "timestep too small" in a run at 0.2 ns steps. The
-* kit's well diodes stopped it too at the default reltol, and 1e-4 runs through.
+* Gear integration, because the trapezoidal rule stopped on "timestep too small" in a run at 0.2 ns steps.
+* reltol is ten times tighter than the default, as in every recorded run of this bench.
 .option method=gear reltol=1e-4
 
 .control

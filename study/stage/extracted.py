@@ -10,6 +10,7 @@ import klayout.db as db
 import sweep
 from sculpt import tech
 from sculpt.blocks.stage import stage
+from sculpt.cells import write
 
 ROOT = sweep.ROOT
 
@@ -37,10 +38,7 @@ def draw(name):
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = stage(layout, "sculpt_stage", sizes=sizes)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    options.add_cell(cell.cell_index())
-    layout.write(str(folder / "sculpt_stage.gds"), options)
+    write(cell, folder / "sculpt_stage.gds")
     path = folder / f"stage_{name}.toml"
     path.write_text(configuration(name, folder))
     return path.relative_to(ROOT), cell.dbbox().width() * cell.dbbox().height()
