@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sculpt import tech
+from sculpt import spice, tech
 from sculpt.cells import CELLS
 from sculpt.primitives.mim_array import capacitance_pf, mim_array, units_for
 
@@ -36,13 +36,9 @@ MODELS = """.param mc_mm_switch=0 mc_pr_switch=0
 
 
 def run(deck_text):
-    """Run a deck in its own folder and return every 'name = number' it prints, by name."""
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "deck.sp"
-        path.write_text(deck_text)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=60)
-    figures = re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.MULTILINE)
-    return result.returncode, {name: float(value) for name, value in figures}
+    """Exit status and every 'name = number' the deck prints, by name."""
+    status, figures = spice.printed(deck_text)
+    return status, dict(figures)
 
 
 def with_lines(*lines):

@@ -1,22 +1,15 @@
-import re
-import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+
+from sculpt import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "switch_pair_ron.sp"
 STANDIN = ROOT / "tests" / "cases" / "ron_standin.spice"
 
 
-def run(deck_text):
-    """Run a deck in its own folder and return every 'name = number' it prints, in order."""
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "deck.sp"
-        path.write_text(deck_text)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=60)
-    figures = re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.MULTILINE)
-    return result.returncode, [(name, float(value)) for name, value in figures]
+run = spice.printed
 
 
 def with_standin(ra, rb):

@@ -1,11 +1,11 @@
 import functools
 import importlib.util
-import os
 import re
-import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+
+from sculpt import spice
 
 FOLDER = Path(__file__).resolve().parent.parent / "xschem"
 
@@ -20,13 +20,8 @@ def generator(name="switch_pairs"):
 @functools.cache
 def stage_netlist():
     """The committed stage schematic as xschem netlists it."""
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
     with tempfile.TemporaryDirectory() as folder:
-        subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl",
-                        "set top_is_subckt 1; set undo_type memory", "-o", folder, "-N", "stage.spice",
-                        str(FOLDER / "sculpt_stage.sch")], check=True, capture_output=True, timeout=120,
-                       env=os.environ | {"HOME": folder})
-        return (Path(folder) / "stage.spice").read_text()
+        return spice.netlist(FOLDER / "sculpt_stage.sch", folder, "stage.spice").read_text()
 
 
 class CommittedSchematics(unittest.TestCase):

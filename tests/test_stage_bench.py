@@ -12,7 +12,7 @@ from unittest import mock
 
 import klayout.db as db
 
-from sculpt import tech
+from sculpt import spice, tech
 from sculpt.benches import stage as bench
 from sculpt.benches.stage import DRIFT, LOAD, RESOLUTION, SETTLED, WINDOW, BenchError, NotSettled, Point, Timing
 from sculpt.blocks.stage import PORTS, SIZES, TRANSISTORS
@@ -21,7 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "stage_standin.spice"
 SCHEMATIC = ROOT / "xschem" / "sculpt_stage.sch"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-XSCHEMRC = PDK_ROOT / "sky130A/libs.tech/xschem/xschemrc"
 LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 VIN = 0.45
 VB = 2 * VIN
@@ -266,10 +265,7 @@ CASES = {
 
 
 def schematic_netlist(folder):
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC), "--tcl",
-                    "set top_is_subckt 1; set undo_type memory", "-o", str(folder), "-N", "stage.spice",
-                    str(SCHEMATIC)], check=True, capture_output=True, timeout=120, env=os.environ | {"HOME": str(folder)})
-    return (Path(folder) / "stage.spice").read_text()
+    return spice.netlist(SCHEMATIC, folder, "stage.spice").read_text()
 
 
 # SYNTHETIC WAVEFORMS
@@ -1160,57 +1156,6 @@ class StageWells(unittest.TestCase):
             with self.subTest(well=name):
                 self.assertAlmostEqual(wells[name][0] / area, 1.0, delta=0.01)
                 self.assertAlmostEqual(wells[name][1] / perimeter, 1.0, delta=0.01)
-
-
-# NGSPICE OUTPUT
-
-class Output(Folder):
-    def test_a_garbled_line_fails(self):
-        path = self.folder / "data.txt"
-        path.write_text(" time i(a)\n 0 1e-6\n 1e-9 1.2e-6x\n")
-        with self.assertRaises(BenchError):
-            bench.read_table(path, 2)
-
-    def test_a_short_line_fails(self):
-        path = self.folder / "data.txt"
-        path.write_text(" time i(a) i(b)\n 0 1e-6 2e-6\n 1e-9 1.2e-6\n")
-        with self.assertRaises(BenchError):
-            bench.read_table(path, 3)
-
-    def test_a_value_that_is_not_finite_fails(self):
-        path = self.folder / "data.txt"
-        path.write_text(" time i(a)\n 0 1e-6\n 1e-9 nan\n")
-        with self.assertRaises(BenchError):
-            bench.read_table(path, 2)
-
-    def test_a_missing_file_fails(self):
-        with self.assertRaises(BenchError):
-            bench.read_table(self.folder / "none.txt", 2)
-
-    def test_a_header_alone_fails(self):
-        path = self.folder / "data.txt"
-        path.write_text(" time i(a)\n")
-        with self.assertRaises(BenchError):
-            bench.read_table(path, 2)
-
-    def test_a_table_reads_by_column(self):
-        path = self.folder / "data.txt"
-        path.write_text(" time i(a) i(b)\n 0 1e-6 2e-6\n 1e-9 1.5e-6 -2e-6\n")
-        self.assertEqual(bench.read_table(path, 3), [[0.0, 1e-9], [1e-6, 1.5e-6], [2e-6, -2e-6]])
-
-    def test_a_deck_with_an_error_fails(self):
-        deck = "* broken\nxone a 0 nothing_here\n.control\ntran 1n 10n\nwrdata out.txt v(a)\n.endc\n.end\n"
-        with self.assertRaises(BenchError):
-            bench.simulate(deck, self.folder, "broken", ["out.txt"])
-
-    def test_a_deck_that_writes_nothing_fails(self):
-        deck = "* quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
-        with self.assertRaises(BenchError):
-            bench.simulate(deck, self.folder, "quiet", ["out.txt"])
-
-    def test_no_ngspice_fails(self):
-        with mock.patch.dict(os.environ, {"PATH": str(self.folder)}), self.assertRaises(BenchError):
-            bench.simulate("* none\n.end\n", self.folder, "none", ["out.txt"])
 
 
 # COMMAND

@@ -9,20 +9,20 @@ C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=TOP}
 C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=BOT}
 C {devices/iopin.sym} -200 -140 0 0 {name=p3 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1
+model=cap_mim_m3_1
 W=24.84
 L=24.84
 MF=1
-model=cap_mim_m3_1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 -30 0 0 {name=p4 lab=TOP}
-C {devices/lab_pin.sym} 0 30 0 0 {name=p5 lab=BOT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2
+model=cap_mim_m3_1
 W=24.84
 L=24.84
 MF=1
-model=cap_mim_m3_1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 100 -30 0 0 {name=p6 lab=TOP}
-C {devices/lab_pin.sym} 100 30 0 0 {name=p7 lab=BOT}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=TOP}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=BOT}
+C {devices/lab_pin.sym} 200 -30 0 1 {name=l3 lab=TOP}
+C {devices/lab_pin.sym} 200 30 0 1 {name=l4 lab=BOT}

@@ -24,10 +24,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=p6 lab=A}
-C {devices/lab_pin.sym} -20 0 0 0 {name=p7 lab=B}
-C {devices/lab_pin.sym} 20 30 0 1 {name=p8 lab=IN}
-C {devices/lab_pin.sym} 20 0 0 1 {name=p9 lab=IN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNB
 L=0.35
 W=40
@@ -42,7 +38,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 1 {name=p10 lab=B}
-C {devices/lab_pin.sym} 180 0 0 0 {name=p11 lab=A}
-C {devices/lab_pin.sym} 220 30 0 1 {name=p12 lab=IN}
-C {devices/lab_pin.sym} 220 0 0 1 {name=p13 lab=IN}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=A}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=B}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=IN}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=IN}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=B}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=A}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=IN}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=IN}

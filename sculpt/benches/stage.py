@@ -5,12 +5,12 @@ import bisect
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from sculpt.blocks.stage import PORTS
+from sculpt.spice import BenchError, read_table, simulate
 
 CELL = "sculpt_stage"
 PROBED = "sculpt_stage_probed"
@@ -19,7 +19,6 @@ LAYOUT = Path("build/gds/sculpt_stage.gds")
 # LOAD AND SIMULATION
 LOAD = 1e-6
 STEP = 0.5e-9  # transient step limit, lowered to a twentieth of the edge
-TIMEOUT = 900  # s, one ngspice run
 ROUNDING = 1e-5  # share of the run's length by which wrdata's printed last time may fall short of it
 
 # SETTLING
@@ -72,15 +71,6 @@ JUNCTIONS = (
 NODES = ("IN", "OUT", "A", "B", "PA", "PB", "QA", "QB", "HA", "HB", "XA", "XB", "GA", "GB")
 POCKETS = ("IN", "A", "B")
 POCKET_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"
-
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
-                     r"could not find|unable to open|unknown subckt|no such vector|too (few|many) parameters|"
-                     r"is not a valid|undefined parameter")
-
-
-class BenchError(Exception):
-    pass
-
 
 class NotSettled(BenchError):
     pass
@@ -346,53 +336,6 @@ def diode_models():
         ".param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult={sw_pw_dnw_cj/0.00038945}",
         ".param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult={sw_func_pw_dnw_cj}",
     ])
-
-
-# SIMULATION
-
-def simulate(deck, folder, name, outputs):
-    """Run one deck in batch and return the paths of the files it must write."""
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran over {TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {folder / name}.log")
-    if failure := FAILURE.search(log):
-        line = log[log.rfind("\n", 0, failure.start()) + 1:].split("\n")[0].strip()
-        raise BenchError(f"{name}: ngspice printed '{line}', see {folder / name}.log")
-    paths = [folder / output for output in outputs]
-    for output in paths:
-        if not output.is_file():
-            raise BenchError(f"{name}: ngspice wrote no {output.name}")
-    return paths
-
-
-def read_table(path, columns):
-    """The columns of a wrdata file with one scale column, each a list of numbers."""
-    try:
-        text = Path(path).read_text().strip().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path} can't be read: {error.strerror}") from None
-    if len(text) < 2:
-        raise BenchError(f"{path} holds no data")
-    rows = []
-    for number, line in enumerate(text[1:], start=2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise BenchError(f"{path} line {number} is not numbers: {line.strip()[:60]}") from None
-        if len(row) != columns or not all(map(math.isfinite, row)):
-            raise BenchError(f"{path} line {number} has not {columns} finite numbers")
-        rows.append(row)
-    return [list(column) for column in zip(*rows)]
 
 
 # MEASUREMENTS

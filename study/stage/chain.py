@@ -1,13 +1,12 @@
 """Five stages from 0 V on ideal six-line clocks with 20 pF and 1 uA on the output: VOUT over time and t90."""
 
 import argparse
-import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import sweep
-from sculpt.benches.stage import LINES, Timing, read_table
+from sculpt.benches.stage import LINES, Timing
+from sculpt.spice import BenchError, read_table, simulate
 
 STAGES = 5
 TIMES = (20, 50, 100)  # us, ends of the 0.4 us windows that VOUT is averaged over
@@ -80,12 +79,11 @@ def run(name, corner, frequency):
     deck = DECK.format(header=folder / "header.spice", netlist=sweep.WORK / name / "sculpt_stage.spice",
                        vin=sweep.VDD, lines=timing.sources(), chain=instances, extra=extra,
                        step=min(1e-9, edge / 10), stop=STOP)
-    (folder / "chain.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "chain.log").write_text(done.stdout + done.stderr)
-    if done.returncode or not (folder / "vout.txt").is_file():
-        return f"failed, see {folder / 'chain.log'}"
-    time, vout = read_table(folder / "vout.txt", 2)
+    try:
+        (data,) = simulate(deck, folder, "chain", ["vout.txt"], timeout=3600)
+        time, vout = read_table(data, 2)
+    except BenchError as error:
+        return f"failed: {error}"
     final = mean(time, vout, STOP * 1e-6)
     drift = abs(final - mean(time, vout, (STOP - 20) * 1e-6)) / final
     rise = t90(time, vout, final)

@@ -2,9 +2,6 @@
 
 import argparse
 import copy
-import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,12 +11,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "xschem"))
 
 import stage as generator  # noqa: E402  xschem/stage.py
+from sculpt import spice  # noqa: E402
 from sculpt.benches import stage as bench  # noqa: E402
 from sculpt.blocks.stage import SIZES  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
-XSCHEMRC = PDK_ROOT / "sky130A/libs.tech/xschem/xschemrc"
 WORK = ROOT / "build/study/stage"
 VDD = 0.45
 
@@ -31,8 +26,6 @@ TIMING = {2e6: (10e-9, 20e-9), 8e6: (5e-9, 10e-9)}
 PASSIVE = {"ss": "high", "tt": "nom", "ff": "low"}
 NINE = [(f"{process}{temperature}", process, temperature, PASSIVE[process])
         for process in ("ss", "tt", "ff") for temperature in (-20, 27, 85)]
-
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
 
 # VARIANTS: changes to SIZES, each as key: (w, l) with nf = 1, or key: side for a control capacitor
 VARIANTS = {
@@ -65,40 +58,18 @@ def describe(changes):
 
 
 def prepare():
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / ".spiceinit").write_text(SPICEINIT)
-    os.environ["SPICE_USERINIT_DIR"] = str(WORK)
+    spice.prepare(WORK)
 
 
 def header(process, temperature, passive):
-    """The kit's section for the process, with the passive corner swapped in and whole paths."""
-    text = LIBRARY.read_text()
-    section = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", text, re.S | re.M)[1]
-    lines = []
-    for line in section.splitlines():
-        if line.startswith(".include "):
-            path = line.split()[1].strip("\"'")
-            if passive != "nom":
-                path = path.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
-                path = path.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
-            lines.append(f".include {LIBRARY.parent / path}")
-        elif line.startswith("."):
-            lines.append(line)
-    return "\n".join(lines + [f".temp {temperature}", f".param vdd={VDD}", ""])
+    return spice.kit_header(process, temperature, passive, VDD)
 
 
 def netlist(name, sizes):
     folder = WORK / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sculpt_stage.sch").write_text(generator.schematic(sizes))
-    (Path.home() / ".xschem").mkdir(exist_ok=True)
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC), "--tcl",
-                    "set top_is_subckt 1; set undo_type memory", "-o", str(folder), "-N", "sculpt_stage.spice",
-                    str(folder / "sculpt_stage.sch")], check=True, capture_output=True, timeout=120)
-    path = folder / "sculpt_stage.spice"
-    if ".ends" not in path.read_text():
-        raise RuntimeError(f"xschem wrote no complete netlist for {name}")
-    return path
+    return spice.netlist(folder / "sculpt_stage.sch", folder, "sculpt_stage.spice")
 
 
 def run(name, path, corner, frequency, layout):
