@@ -4,7 +4,8 @@ export PDK_ROOT
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MIM_CELLS := sculpt_mim_array_smallest sculpt_mim_array sculpt_mim_array_largest
-CELLS := sculpt_switch_pair_smallest sculpt_switch_pair sculpt_switch_pair_largest $(MIM_CELLS) sculpt_stage
+CHAIN_CELLS := sculpt_inverter_chain_smallest sculpt_inverter_chain sculpt_inverter_chain_largest
+CELLS := sculpt_switch_pair_smallest sculpt_switch_pair sculpt_switch_pair_largest $(MIM_CELLS) $(CHAIN_CELLS) sculpt_stage
 SOURCES := $(wildcard sculpt/*.py sculpt/*/*.py)
 CONFIGS := signoff/gallery.toml signoff/pump5.toml
 

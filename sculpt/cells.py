@@ -8,6 +8,7 @@ import klayout.db as db
 
 from sculpt import magic, tech
 from sculpt.blocks.stage import stage
+from sculpt.primitives.inverter_chain import inverter_chain
 from sculpt.primitives.mim_array import mim_array, units_for
 from sculpt.primitives.switch_pair import switch_pair
 
@@ -21,6 +22,9 @@ CELLS = {
     "sculpt_mim_array_smallest": (mim_array, {"side": 2.0, "columns": 1, "rows": 1}),
     "sculpt_mim_array": (mim_array, {"side": PUMP_SIDE, "columns": PUMP_UNITS, "rows": 1}),
     "sculpt_mim_array_largest": (mim_array, {"side": 30.0, "columns": 4, "rows": 4}),
+    "sculpt_inverter_chain_smallest": (inverter_chain, {"stages": 2, "wn": 0.42, "wp": 0.42, "fanout": 2, "lp": 0.35}),
+    "sculpt_inverter_chain": (inverter_chain, {"stages": 3, "wn": 0.42, "wp": 1.0, "fanout": 4, "lp": 0.35}),
+    "sculpt_inverter_chain_largest": (inverter_chain, {"stages": 4, "wn": 0.5, "wp": 1.5, "fanout": 4, "lp": 1.0}),
 }
 
 # BLOCK CELLS, drawn at the sizes in their own modules

@@ -27,7 +27,7 @@ class BenchError(Exception):
 
 def prepare(folder):
     """Point ngspice at a .spiceinit of one thread in `folder`, for every run started from this process."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
