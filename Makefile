@@ -10,7 +10,9 @@ SOURCES := $(wildcard sculpt/*.py sculpt/*/*.py)
 CONFIGS := signoff/gallery.toml signoff/pump5.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# schematic only, no layout yet
+SCHEMATICS := sculpt_ring_osc
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 
 .PHONY: all gds netlists unit check-rings check-capm signoff test clean
 

@@ -293,18 +293,18 @@ class DelayBench(unittest.TestCase):
         self.assertNotEqual(status, 0)
         self.assertEqual(figures, [])
 
-    def test_garbled_cell_gives_no_figures(self):
+    def figures_with_cell(self, text):
         with tempfile.TemporaryDirectory() as folder:
-            garbled = Path(folder) / "garbled.spice"
-            garbled.write_text(".subckt sculpt_inverter_chain in out vdd vss\nsup vdd out in\n")
-            _, figures = spice.printed(with_standin("5k", "10k", garbled))
+            cell = Path(folder) / "cell.spice"
+            cell.write_text(text)
+            return spice.printed(with_standin("5k", "10k", cell))[1]
+
+    def test_garbled_cell_gives_no_figures(self):
+        figures = self.figures_with_cell(".subckt sculpt_inverter_chain in out vdd vss\nsup vdd out in\n")
         self.assertEqual(figures, [])
 
     def test_an_output_that_never_switches_gives_no_figures(self):
-        with tempfile.TemporaryDirectory() as folder:
-            stuck = Path(folder) / "stuck.spice"
-            stuck.write_text(".subckt sculpt_inverter_chain in out vdd vss\nrout out vss 1k\n.ends\n")
-            _, figures = spice.printed(with_standin("5k", "10k", stuck))
+        figures = self.figures_with_cell(".subckt sculpt_inverter_chain in out vdd vss\nrout out vss 1k\n.ends\n")
         self.assertEqual(figures, [])
 
 
