@@ -49,7 +49,7 @@ Findings of the first reviews
      - At fs and 85 C a pfet_01v8_lvt of L = 0.35 um leaks 333 nA/um at Vsg = 0, more than an nfet_01v8_lvt carries at Vgs = 0.45 V, so static VIN logic loses its levels.
      - serious
      - Static gates on VIN draw their PMOS at L = 1 um and VIN logic has no series NMOS. The osc bench runs at sf and fs in the crossing runs.
-     - pending ``sculpt:review:R7`` (osc bench, crossing runs)
+     - the start ring and its divider keep full swing at fs and sf at -20 and 85 C in the crossing runs of the clock study (``study/clock/osc.py --points crossings``, 2026-12-24, ``doc/runs.md``), with static VIN gates at L = 1 um. Pending ``sculpt:review:R7`` for the osc bench
    * - R8
      - A mis-sized output-stage auxiliary device may not break vout_1ua, whose margin is large.
      - serious
@@ -74,7 +74,7 @@ Findings of the first reviews
      - PMOS at L = 1 um stops the ring at 0.34 MHz at ss and -20 C, which leaves VOUT near 0.2 V at 1 uA.
      - serious
      - Only static-level gates take L = 1 um. The ring and the plate drivers keep L = 0.35 um, and the ss clock is budgeted from the loaded ring.
-     - pending ``sculpt:review:R12`` (osc bench)
+     - the clock study's thirteen-point run (``study/clock/osc.py --points thirteen``, 2026-12-24): the start ring at L = 0.35 um runs at 0.50 MHz loaded at ss and -20 C and swings 0.44 to 0.52 V at every point
    * - R13
      - The n-well under the MOS booster capacitors (about 0.84 pF a phase) is swung by VIN every cycle and was not in the efficiency budget.
      - serious
@@ -149,7 +149,7 @@ Each finding below was raised against the plan as it then stood. The figures in 
      - A ring on VIN runs near 18 MHz at tt, where transfers do not settle and the efficiency budget is optimistic.
      - serious
      - The running clock is held between 2 and 8 MHz, and the stage is sized and benched at both ends.
-     - the stage rows at 2 and 8 MHz in ``signoff/pump5.toml``. ``stage_transfer_settling_8mhz`` is missed with 2.44 time constants at ss and 85 C (pending), and 3.98 at 7 MHz. Pending ``sculpt:review:R17`` for the run ring that holds the band
+     - the stage rows at 2 and 8 MHz in ``signoff/pump5.toml``. ``stage_transfer_settling_8mhz`` is missed with 2.44 time constants at ss and 85 C (pending), and 3.98 at 7 MHz. The clock study's thirteen-point run gives 2.43 to 5.62 MHz from the run ring wherever the sequence completes. Pending ``sculpt:review:R17`` because it does not complete at ff and 85 C, sf and -20 C and fs and 85 C
    * - R18
      - The area row is spent before the clock path, and the kit's deck codes capm.10 as any edge inside capm.
      - serious
@@ -164,27 +164,27 @@ Each finding below was raised against the plan as it then stood. The figures in 
      - Fanout-4 buffers on 0.45 V lose the start clock within three stages.
      - serious
      - A balanced start ring of 5 to 7 stages, a duty-cycle restore and buffers of fanout 2 at most.
-     - pending ``sculpt:review:R20``
+     - the clock study's thirteen-point run: seven balanced stages, a divide-by-two in place of the restorer and buffers of fanout 2 at most bring full-swing start phases (0.452 to 0.463 V high) to the plate drivers at every point
    * - R21
      - The start ring is too fast for the four-phase sequence at eight of nine points.
      - serious
      - In start mode the start ring clocks only the VB doubler, and the phase generator waits for VB.
-     - pending ``sculpt:review:R21``
+     - the clock study's thirteen-point run: every line stays low until RUN, and the start ring clocks only the doubler. The osc bench itself is pending with ``osc_start``
    * - R22
      - A plain inverter on VIN hands over at VB = 0.30 V, where the VB ring does not run.
      - serious
      - VB is good above VIN + 0.35 V, detected ratioed to VIN with hysteresis, and the VB ring is taken after a fixed count of cycles.
-     - pending ``sculpt:review:R22``
+     - the detector and the four-cycle count are drawn and run in the clock study. Pending ``sculpt:review:R22`` because VB falls below the detector's lower level after RUN at ff and 85 C and the block cycles
    * - R23
      - The VB ring holds the band only at an ideal 0.9 V.
      - serious
      - The VB ring is sized for its lowest VB, at least 2.8 MHz at ss and -20 C with VB at 0.80 V.
-     - pending ``sculpt:review:R23``
+     - the clock study with VB held at 0.80 V (``study/clock/osc.py --points thirteen --vb 0.8``, 2026-12-24) gives 2.89 MHz at ss and -20 C, and 2.38 to 5.65 MHz over the thirteen points. On the doubler's own VB it settles at 0.774 V at ss and -20 C and runs at 2.43 MHz (pending ``sculpt:study:clock_ss_frequency``)
    * - R24
      - The VB ring's supply current is missing from the efficiency budget.
      - serious
      - The ring's current is a line of the budget at its cost from VIN.
-     - pending ``sculpt:review:R24``
+     - the clock study's supply split: the VB part draws 3.00 uA from VB at tt and 27 C, 6.94 uA from VIN at the doubler's measured cost. Pending ``sculpt:review:R24`` for the efficiency bench
    * - R25
      - Ideal line sources take half of CV² back on every falling edge and hide the cost of the lines.
      - serious

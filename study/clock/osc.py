@@ -98,16 +98,17 @@ def measure(table):
     ring = wave[f"v(x1.{RING.lower()})"]
     before = [index for index, moment in enumerate(time) if moment <= end]
     start_time = [time[index] for index in before]
+    # Levels over the last four ring periods before DET, so that at least two phase periods are seen. With VB
+    # held, DET rises during the VIN ramp and the start ring has no figures.
     try:
         figures["start_mhz"] = clock.frequency(start_time, [ring[index] for index in before], VIN / 2) / 1e6
+        span = 4e-6 / figures["start_mhz"]
+        low, high = clock.swing(time, ring, max(RISE, end - span), end)
+        figures["start_swing_v"] = high - low
+        low, high = clock.swing(time, wave[f"v(x1.{PHASE.lower()})"], max(RISE, end - span), end)
+        figures["s1_low_v"], figures["s1_high_v"] = low, high
     except spice.BenchError as error:
         figures["start_error"] = str(error)
-    # Levels over the last four ring periods before DET, so that at least two phase periods are seen.
-    span = 4e-6 / figures["start_mhz"] if "start_mhz" in figures else 1e-6
-    low, high = clock.swing(time, ring, max(RISE, end - span), end)
-    figures["start_swing_v"] = high - low
-    low1, high1 = clock.swing(time, wave[f"v(x1.{PHASE.lower()})"], max(RISE, end - span), end)
-    figures["s1_low_v"], figures["s1_high_v"] = low1, high1
     figures["det_us"] = det * 1e6 if det is not None else float("nan")
     if det is not None:
         figures["vb_at_det"] = vb[next(index for index, moment in enumerate(time) if moment >= det)]

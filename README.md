@@ -35,4 +35,7 @@ The project needs Magic, netgen, ngspice, xschem and KLayout with the SkyWater s
 | --- | --- | --- |
 | `sculpt_switch_pair_smallest`, `sculpt_switch_pair`, `sculpt_switch_pair_largest` | cross-coupled NMOS switch pair in a p-well pocket inside deep n-well | `signoff/gallery.toml` |
 | `sculpt_mim_array_smallest`, `sculpt_mim_array`, `sculpt_mim_array_largest` | cap_mim_m3_1 pump-capacitor array | `signoff/gallery.toml` |
+| `sculpt_inverter_chain_smallest`, `sculpt_inverter_chain`, `sculpt_inverter_chain_largest` | tapered inverter chain, fanout and PMOS length set by arguments; the typical one drives a control line from VB | `signoff/gallery.toml` |
 | `sculpt_stage` | one regular stage of the pump (pump lines at VIN, switches driven from control nodes at 2·VIN), described in `doc/stage.rst` | `signoff/pump5.toml` |
+
+`sculpt_ring_osc`, the two-mode oscillator, is a schematic only so far (`xschem/sculpt_ring_osc.sch`, netlisted by `make`), described in `doc/clock.rst` and studied in `study/clock/`.

@@ -12,3 +12,22 @@ CPU time is user plus system time of the whole command, read with `time` on the 
 | `taskset -c 0,1 .ci/run` on a fresh clone, empty HOME | unit tests, guard-ring and capm checks, both configurations whole, on 2 cores | 750 s | 402 s | 60 minutes |
 
 The startup, osc and efficiency benches are not built yet, so their budgets (2.5, 0.5 and 10 core-minutes a run) are not measured.
+
+## Clock study
+
+These runs are outside CI. Each point of `osc.py` simulates the whole oscillator schematic from 0 V for 45 us, about 8 core-minutes, sixteen times the 0.5 core-minutes budgeted for an osc run, so the osc bench will need a shorter run.
+
+| run | what it holds | CPU | wall |
+| --- | --- | --- | --- |
+| `python3 study/clock/osc.py --points thirteen --jobs 7 --json` | the whole start sequence at the nine PVT points and the four crossings | 106.7 min | 19.7 min |
+| `python3 study/clock/osc.py --points thirteen --jobs 7 --vb 0.8 --json` | the run mode at the thirteen points with VB held at 0.80 V | 139.3 min | 23.1 min |
+| `python3 study/clock/doubler.py --jobs 1` | the doubler alone, single and two-stage at ss and sf at -20 C, and its run-mode leakage at five points | 14.2 s | 14.3 s |
+
+The crossing runs are the sf and fs points of the thirteen-point run (tables in `study/clock/README.md`). Their misses:
+
+| point | result |
+| --- | --- |
+| sf -20 C | the start ring runs at 0.27 MHz and VB is at 0.47 V after 45 us, so RUN never rises |
+| sf 85 C | the sequence completes (VB 0.797 V, 4.28 MHz, every rule holds), but the first whole pulse after RUN is only 0.30 of the settled one |
+| fs -20 C | the sequence completes (VB 0.799 V, 4.62 MHz, every rule holds), and the first whole pulse is 0.85 of the settled one |
+| fs 85 C | VB stays near 0.5 V, so RUN never rises |
