@@ -121,5 +121,9 @@ def printed(deck, timeout=60):
         path = Path(folder) / "deck.sp"
         path.write_text(deck)
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    figures = re.findall(r"^(\w+) = (\S+)$", done.stdout, flags=re.MULTILINE)
-    return done.returncode, [(name, float(value)) for name, value in figures]
+    return done.returncode, figures_of(done.stdout)
+
+
+def figures_of(text):
+    """Every 'name = number' line of ngspice's output, in order."""
+    return [(name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", text, flags=re.MULTILINE)]

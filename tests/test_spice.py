@@ -81,6 +81,15 @@ class Kit(unittest.TestCase):
             spice.kit_header("nokit", 27, "nom", 0.45)
 
 
+class Printed(unittest.TestCase):
+    def test_figures_come_in_order_and_other_lines_are_left_out(self):
+        text = "Circuit: x\nbeta = 2.5e-06\nalpha = -1\nnot = a number\n"
+        self.assertEqual(spice.figures_of(text), [("beta", 2.5e-06), ("alpha", -1.0)])
+
+    def test_no_figures_gives_an_empty_list(self):
+        self.assertEqual(spice.figures_of("Error: no such vector\n"), [])
+
+
 class Netlist(Folder):
     def test_a_missing_sheet_fails(self):
         with self.assertRaises(BenchError):

@@ -222,11 +222,16 @@ def first_pulses(time, waves, start):
 
 # HAND-OVER
 
+def rises(time, wave, supply, share, floor=0.0):
+    """First time the wave passes `share` of its supply rising while the supply is above `floor`, or None."""
+    _check(time, wave, supply)
+    return first_time(time, [value - share * level if level > floor else -1.0
+                             for value, level in zip(wave, supply)], 0.0)
+
+
 def handover(time, run, vb, floor=0.0, level=MIDDLE):
     """(time, VB) where RUN first passes `level` of VB rising while VB is above `floor`."""
-    _check(time, run, vb)
-    moment = first_time(time, [value - level * supply if supply > floor else -1.0
-                               for value, supply in zip(run, vb)], 0.0)
+    moment = rises(time, run, vb, level, floor)
     if moment is None:
         raise BenchError("RUN never rose")
     index = next(index for index, value in enumerate(time) if value >= moment)

@@ -2,7 +2,6 @@
 leakage in run mode with its phases stopped."""
 
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -115,11 +114,10 @@ def leakage(point, path):
         spice.simulate(deck, folder, "leakage", [])
     except spice.BenchError as error:
         return {"error": str(error)}
-    log = (folder / "leakage.log").read_text()
-    figures = dict(re.findall(r"^(from_vb_na|into_vin_na) = (\S+)$", log, flags=re.MULTILINE))
-    if set(figures) != {"from_vb_na", "into_vin_na"}:
+    figures = dict(spice.figures_of((folder / "leakage.log").read_text()))
+    if not {"from_vb_na", "into_vin_na"} <= set(figures):
         return {"error": f"ngspice printed no currents, see {folder / 'leakage.log'}"}
-    return {name: float(value) for name, value in figures.items()}
+    return {name: figures[name] for name in ("from_vb_na", "into_vin_na")}
 
 
 def main(arguments=None):

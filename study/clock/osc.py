@@ -92,8 +92,7 @@ def measure(table):
     # START MODE
     # DET counts once it is near VB and VB is above VIN. Below that the detector's logic sits near VB/2 and means
     # nothing.
-    det = clock.first_time(time, [value - clock.HIGH * level if level > VIN else -1.0
-                                  for value, level in zip(wave["v(x1.det)"], vb)], 0.0)
+    det = clock.rises(time, wave["v(x1.det)"], vb, clock.HIGH, VIN)
     end = det if det is not None else STOP
     ring = wave[f"v(x1.{RING.lower()})"]
     before = [index for index, moment in enumerate(time) if moment <= end]
