@@ -11,7 +11,7 @@ CONFIGS := signoff/gallery.toml signoff/pump5.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 # schematic only, no layout yet
-SCHEMATICS := sculpt_ring_osc
+SCHEMATICS := sculpt_ring_osc sculpt_drivers sculpt_output_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 
 .PHONY: all gds netlists unit check-rings check-capm signoff test clean

@@ -99,3 +99,27 @@ class Sheet:
         labels = "".join(LABEL.format(x=x, y=y, flip=flip, index=index, net=net)
                          for index, (x, y, flip, net) in enumerate(self.labels, start=1))
         return self.body + labels
+
+
+def device_sheet(generator, source, ports, devices):
+    """A sheet of the ports and one table of device rows (see Sheet.device)."""
+    sheet = Sheet(generator, source)
+    sheet.ports(ports)
+    for row in devices:
+        sheet.device(row)
+    return sheet.text()
+
+
+def table_sheet(generator, source, ports, transistors, capacitors, sizes):
+    """A sheet of a cell drawn from size keys: transistor rows (name, key, model, drain, gate, source, body) and
+    capacitor rows (name, key, top, bottom), each key giving w, l and nf or side and units."""
+    sheet = Sheet(generator, source)
+    sheet.ports(ports)
+    for name, key, model, drain, gate, source_net, body in transistors:
+        size = sizes[key]
+        sheet.transistor(name, model, drain, gate, source_net, body, size["w"] * size["nf"], size["l"], size["nf"])
+    for name, key, top, bottom in capacitors:
+        size = sizes[key]
+        for unit in range(1, size["units"] + 1):
+            sheet.capacitor(f"{name}{unit}", top, bottom, size["side"])
+    return sheet.text()

@@ -1,23 +1,18 @@
 import re
 import tempfile
 import unittest
-from collections import Counter
 from pathlib import Path
 
 from sculpt import spice
 from sculpt.blocks import ring_osc
 from sculpt.blocks.ring_osc import DEVICES, PARTS, PORTS
+from tests.device_table import DeviceTableChecks
 
 FOLDER = Path(__file__).resolve().parent.parent / "xschem"
 
 
-class DeviceTable(unittest.TestCase):
-    def test_names_are_unique_and_start_with_their_part(self):
-        names = [row[0] for row in DEVICES]
-        self.assertEqual([name for name, count in Counter(names).items() if count > 1], [])
-        for name in names:
-            with self.subTest(name=name):
-                self.assertIn(name[0], PARTS)
+class DeviceTable(DeviceTableChecks, unittest.TestCase):
+    DEVICES, PARTS, PORTS = DEVICES, PARTS, PORTS
 
     def test_internal_nets_belong_to_one_part(self):
         shared = set(PORTS) | {"DET", "RUN", "RUNB", "D1", "D2"}
@@ -26,22 +21,6 @@ class DeviceTable(unittest.TestCase):
             for net in nets:
                 with self.subTest(device=row[0], net=net):
                     self.assertTrue(net in shared or net[:2] in ("s_", "d_", "r_"), net)
-
-    def test_only_kit_devices_of_drawable_size(self):
-        for row in DEVICES:
-            with self.subTest(device=row[0]):
-                self.assertIn(row[1], ("nfet", "pfet", "mim"))
-                if row[1] == "mim":
-                    self.assertLessEqual(row[4], ring_osc.MIM_SIDE)
-                else:
-                    self.assertGreaterEqual(row[7], 0.35)
-                    self.assertGreaterEqual(row[6] / row[8], 0.42)
-
-    def test_every_port_reaches_a_device(self):
-        nets = set()
-        for row in DEVICES:
-            nets.update(row[2:4] if row[1] == "mim" else row[2:6])
-        self.assertEqual([port for port in PORTS if port not in nets], [])
 
 
 class Capacitors(unittest.TestCase):

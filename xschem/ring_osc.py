@@ -6,17 +6,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sculpt.blocks.ring_osc import DEVICES, PORTS  # noqa: E402
-from sculpt.schematic import Sheet  # noqa: E402
+from sculpt.schematic import device_sheet  # noqa: E402
 
 CELL = "sculpt_ring_osc"
 
 
 def schematic(devices=DEVICES):
-    sheet = Sheet("xschem/ring_osc.py", "the device tables in sculpt/blocks/ring_osc.py")
-    sheet.ports(PORTS)
-    for row in devices:
-        sheet.device(row)
-    return sheet.text()
+    return device_sheet("xschem/ring_osc.py", "the device tables in sculpt/blocks/ring_osc.py", PORTS, devices)
 
 
 if __name__ == "__main__":

@@ -164,6 +164,20 @@ class Point:
 
 # NETLIST
 
+def chain_lines(count, last_drive):
+    """Instance lines of `count` stages from in1 to vout on the six lines. Stage k takes its H and X inputs from the
+    control nodes of stage k + 1, and the last stage from the four nets of `last_drive`."""
+    lines = []
+    for stage in range(1, count + 1):
+        source = "in1" if stage == 1 else f"out{stage - 1}"
+        drain = "vout" if stage == count else f"out{stage}"
+        own = " ".join(f"{node}{stage}" for node in ("a", "b", "pa", "pb", "qa", "qb"))
+        after = stage + 1
+        drive = last_drive if stage == count else f"pa{after} pb{after} qa{after} qb{after}"
+        lines.append(f"x{stage} {source} {drain} {own} {drive} {' '.join(line.lower() for line in LINES)} 0 {CELL}")
+    return "\n".join(lines)
+
+
 def _logical_lines(text):
     lines = []
     for line in text.splitlines():

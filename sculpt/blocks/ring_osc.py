@@ -2,7 +2,7 @@
 
 import math
 
-PORTS = ["VIN", "VB", "CK1", "CK2", "CP1", "CP2", "CW1", "CW2", "VSS"]
+PORTS = ["VIN", "VB", "CK1", "CK2", "CP1", "CP2", "CW1", "CW2", "DET", "VSS"]
 
 # Each device name starts with its part's letter, and each internal net with the same letter in lower case.
 PARTS = {"S": "start ring", "D": "VB doubler", "R": "detector, run ring, hand-over counter and phase generator"}
@@ -74,10 +74,12 @@ RUN = {
     "sense_hold": (1.0, 2.5, 7),
     "mirror_in": (0.42, 1.0, 1),
     "mirror_out": (0.42, 1.0, 1),
-    "driver_n": (1.5, 0.35),
+    "driver_n": (1.5, 0.35),  # D1 and D2, into the run doubler's plate logic
     "driver_p": (3.0, 0.35),
-    "nor_n": (1.5, 0.35),
-    "nor_p": (6.0, 0.35),
+    "output_n": (0.42, 0.35),  # CK and CP, into the line drivers' first gates
+    "output_p": (0.84, 0.35),
+    "nor_n": (0.42, 0.35),  # CW
+    "nor_p": (1.68, 0.35),
     "clamp": (4.0, 0.35),
     "run_cap_pf": 0.3,
     "header": (10.0, 1.0, 4),
@@ -412,10 +414,11 @@ def run_logic(sizes=RUN):
 
     # OUTPUTS
     driver = (sizes["driver_n"], sizes["driver_p"])
+    output = (sizes["output_n"], sizes["output_p"])
     gated_or("P", "RUN", "r_p1", "r_p2", "r_ck1b")
-    inverter("P", "r_ck1b", "CK1", *driver)
+    inverter("P", "r_ck1b", "CK1", *output)
     gated_or("P", "r_enb", "r_p1b", "r_p2b", "r_ck2b")
-    inverter("P", "r_ck2b", "CK2", *driver)
+    inverter("P", "r_ck2b", "CK2", *output)
     # D takes a and its nesting delay, not p2, so the run doubler's gap is one short delay and not a ring stage.
     # Only the reservoir carries VB in that gap.
     nand("P", ["DET", "r_p0", "r_p1"], "r_d2b")
@@ -423,9 +426,9 @@ def run_logic(sizes=RUN):
     nand("P", ["DET", "r_p0b", "r_p1b"], "r_d1b")
     inverter("P", "r_d1b", "D1", *driver)
     nand("P", ["RUN", "r_p0", "r_p3"], "r_cp1b")
-    inverter("P", "r_cp1b", "CP1", *driver)
+    inverter("P", "r_cp1b", "CP1", *output)
     nand("P", ["r_enb", "r_p0b", "r_p3b"], "r_cp2b")
-    inverter("P", "r_cp2b", "CP2", *driver)
+    inverter("P", "r_cp2b", "CP2", *output)
 
     # CW pulls down ahead of CP through the early tap and rises only on CP itself.
     nand("P", ["r_p0", "r_p3a"], "r_y1", (0.42, SHORT), (0.42, SHORT))

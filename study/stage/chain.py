@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import sweep
-from sculpt.benches.stage import LINES, Timing
+from sculpt.benches.stage import Timing, chain_lines
 from sculpt.spice import BenchError, read_table, simulate
 
 STAGES = 5
@@ -41,19 +41,10 @@ wrdata vout.txt v(vout)
 
 
 def chain(timing):
-    """Instance lines of the five stages; stage k takes its H and X inputs from the control nodes of stage k + 1."""
-    lines = []
-    for stage in range(1, STAGES + 1):
-        source = "in1" if stage == 1 else f"out{stage - 1}"
-        drain = "vout" if stage == STAGES else f"out{stage}"
-        own = " ".join(f"{node}{stage}" for node in ("a", "b", "pa", "pb", "qa", "qb"))
-        after = stage + 1
-        drive = ("ha hb xa xb" if stage == STAGES else
-                 f"pa{after} pb{after} qa{after} qb{after}")
-        lines.append(f"x{stage} {source} {drain} {own} {drive} {' '.join(line.lower() for line in LINES)} 0 sculpt_stage")
+    """Instance lines of the five stages, and the sources that stand in for the extra circuit."""
     extra = "\n".join(f"b{node} {node} 0 v=v(vout)+v({line})"
                       for node, line in (("ha", "cp1"), ("hb", "cp2"), ("xa", "cw1"), ("xb", "cw2")))
-    return "\n".join(lines), extra
+    return chain_lines(STAGES, "ha hb xa xb"), extra
 
 
 def t90(time, vout, final):
