@@ -1,7 +1,7 @@
 Two-mode oscillator
 ===================
 
-``sculpt_ring_osc`` makes the pump's six line signals from VIN alone. It starts on a short-channel ring on VIN that clocks only a doubler making VB, hands over to a long-channel ring on VB once VB is good, and runs the phase generator on VB. The cell exists as a schematic only (``xschem/sculpt_ring_osc.sch``, written by ``xschem/ring_osc.py`` from the device tables in ``sculpt/blocks/ring_osc.py``). Its layout, the line drivers and the osc bench come later. The figures quoted here are from the clock study (``study/clock/README.md``) on the netlist of that schematic.
+``sculpt_ring_osc`` makes the pump's six line signals from VIN alone. It starts on a short-channel ring on VIN that clocks only a doubler making VB, hands over to a long-channel ring on VB once VB is good, and runs the phase generator on VB. The cell exists as a schematic only (``xschem/sculpt_ring_osc.sch``, written by ``xschem/ring_osc.py`` from the device tables in ``sculpt/blocks/ring_osc.py``). Its layout and the osc bench come later. The line drivers that take its six outputs are in ``doc/drivers.rst``. The figures quoted here are from the clock study (``study/clock/README.md``) on the netlist of that schematic.
 
 Start mode
 ----------
@@ -57,6 +57,9 @@ Ports
    * - CW1, CW2
      - VB logic
      - complements of CP1 and CP2
+   * - DET
+     - VB logic
+     - high once VB is good, which opens the line drivers' rail
    * - VSS
      - 0 V
      - ground and substrate

@@ -19,12 +19,12 @@ Findings of the first reviews
      - Booster switches gated from the VIN chains. At ss and -20 C a PMOS precharge switch on a plate stacked at 0.9 V sees its gate at 0.45 V at most and conducts backwards. An NMOS precharge switch gated at VIN loses a decade of current for every 77 mV its plate rises, and a clock pull-down at Vgs = 0.45 V would need about 7500 um.
      - serious
      - Every booster gate is driven from boosted levels by small inverters on the boosted plates. The NMOS precharge gate swings from VIN to 3·VIN by cross-coupling the phases, and precharge lasts the whole half period.
-     - pending ``sculpt:review:R1`` (drivers bench, line levels under full load)
+     - the line drivers on the schematic (``doc/drivers.rst``): every pull-down and control line is driven from VB, and each pump line's NMOS pull-up has its gate kicked from VIN to about VIN + 0.9·VB. The block study (``study/block/README.md``, runs tagged ``_v2`` on 2026-12-24) swings both pump lines to 0.454 to 0.455 V with edges under 1 ns under the full pump load at ss and -20 C, tt and ff and 85 C. The drivers bench in sign-off comes with the drivers' layout (pending ``sculpt:cell:sculpt_drivers``)
    * - R2
      - A gap with both clocks low lets every CTS conduct backwards from its output (about 1.2 pC a gap at stage 3, tt, no load, against 0.07 pC of load charge a cycle). An overlap turns MNA and MNB on together.
      - serious
      - CK1 and CK2 are complementary and cross near Vphi/2, with skew and edges within 5 % of the half period at every corner. The stage bench prints the reverse charge per cycle.
-     - rows ``stage_reverse_charge`` and ``stage_reverse_charge_8mhz`` of the stage bench in ``signoff/pump5.toml`` (reverse charge a cycle on ideal lines at 2 and 8 MHz), and pending ``sculpt:review:R2`` for the drivers bench's overlap, nesting and edges
+     - rows ``stage_reverse_charge`` and ``stage_reverse_charge_8mhz`` of the stage bench in ``signoff/pump5.toml`` (reverse charge a cycle on ideal lines at 2 and 8 MHz), the block study's timing rules at the lines under the full pump load (runs tagged ``_v2``), and pending ``sculpt:review:R2`` for the drivers bench
    * - R3
      - Diode-connected MO1 and MO2 leave MSA_5 near Vgs = 0.2 V at ss and -20 C, so stage 5 conducts through its pocket diodes and injects into the substrate.
      - serious
@@ -44,7 +44,7 @@ Findings of the first reviews
      - Restoring 2.5 pC in 167 ns takes about 124 um of booster switch a phase at ss, and its gates draw a quarter of the input at tt.
      - serious
      - Boosted gate drives shrink the switches, precharge uses the whole half period, and the switches have their own lines in the area and efficiency budgets.
-     - pending ``sculpt:review:R6`` (drivers bench, efficiency bench)
+     - the block study's losses at tt (runs tagged ``_v2``): the 9 um pull-ups cost 0.32 uW in kicks, 0.25 uW of leak and 0.73 uW of drop at the 3 uA peak, and their gate restore nothing measurable. The drivers are estimated at 1,600 um2 against 800 (pending ``sculpt:study:drivers_area``)
    * - R7
      - At fs and 85 C a pfet_01v8_lvt of L = 0.35 um leaks 333 nA/um at Vsg = 0, more than an nfet_01v8_lvt carries at Vgs = 0.45 V, so static VIN logic loses its levels.
      - serious
@@ -109,7 +109,7 @@ Each case was tried with the shortest schematic-level simulation that shows it, 
      - Plate drivers on VIN cannot make 12.5 ns clock edges at ss and -20 C (2 MHz, 5 % of the half period).
      - holds in part
      - A final inverter with an ideal input edge reaches 12.5 ns at about 2,760 um of PMOS per phase with Wn = 0.25·Wp, and never with the ring's Wn = 4·Wp (about 28 ns at any width). Behind a fanout-4 predecessor the plate edge stays at 14 ns or slower at every width tried. The booster probe is repeated with transistor drivers before Cb and the area are frozen, and the driver's gate charge (about 1.5 pC a phase a cycle at the smallest working size) gets a line in the efficiency budget. (``case1_plate_driver.sp``)
-     - pending ``sculpt:case:S1``
+     - the pump lines' drivers are NMOS from VIN with kicked gates and NMOS to VSS, not inverters on VIN. At ss and -20 C their edges are 0.72 to 0.84 ns with the running clock under the full pump load (block study, run ``running_ss-20_1ua_v2``)
    * - S2
      - The transfer switches conduct backwards during clock edges that the 5 % rule allows.
      - holds
@@ -124,12 +124,12 @@ Each case was tried with the shortest schematic-level simulation that shows it, 
      - The booster has no start path from 0 V, and its start-up is missing from the t90 budget.
      - holds
      - A 20 um NMOS precharge switch gated 0 to 0.45 V lifts a 30 pF plate to only 71 mV in 50 us, where a PMOS from VIN reaches 0.405 V in 10.9 us. Every booster plate gets a PMOS start path from VIN that turns off once the plate is boosted, and t90 is taken from 0 V with transistor switches. (``case4_booster_start.sp``)
-     - pending ``sculpt:case:S4``
+     - the whole block starts from 0 V at ss and -20 C with transistor switches throughout and reaches 2.391 V (block study, run ``running_ss-20_1ua_v2``). The drivers' restore nodes start from their control-line kicks and their rail opens with DET. t90 is 64.7 us from 0 V, pending with ``pump5:spec:rise_90`` and ``sculpt:study:block_start_time``
 
 Findings of the later reviews
 -----------------------------
 
-Each finding below was raised against the plan as it then stood. The figures in the last column come from ``signoff run signoff/pump5.toml -v -j 6`` on 2026-12-24 and ``study/stage/README.md``.
+Each finding below was raised against the plan as it then stood. The figures in the last column come from ``signoff run signoff/pump5.toml -v -j 6`` on 2026-12-24, ``study/stage/README.md``, the clock study (``study/clock/README.md``) and the block study (``study/block/README.md``).
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +144,12 @@ Each finding below was raised against the plan as it then stood. The figures in 
      - A booster precharge switch gated from the other phase is on in every overlap and returns about 17 pC to VIN.
      - serious
      - A pump line's precharge is gated from the opposite control line, which is high only while the line is fully low.
-     - pending ``sculpt:review:R16`` (the line drivers carry the rule now that the booster is dropped)
+     - each pull-up gate is topped up to VIN through a switch gated from a node that the other control line lifts, so the restore is off in every overlap (``doc/drivers.rst``). The block study measures the restore's supply at 0.000 uW at every point (runs tagged ``_v2``)
    * - R17
      - A ring on VIN runs near 18 MHz at tt, where transfers do not settle and the efficiency budget is optimistic.
      - serious
      - The running clock is held between 2 and 8 MHz, and the stage is sized and benched at both ends.
-     - the stage rows at 2 and 8 MHz in ``signoff/pump5.toml``. ``stage_transfer_settling_8mhz`` is missed with 2.44 time constants at ss and 85 C (pending), and 3.98 at 7 MHz. The clock study's thirteen-point run gives 2.43 to 5.62 MHz from the run ring wherever the sequence completes. Pending ``sculpt:review:R17`` because it does not complete at ff and 85 C, sf and -20 C and fs and 85 C
+     - the stage rows at 2 and 8 MHz in ``signoff/pump5.toml``. ``stage_transfer_settling_8mhz`` is missed with 2.44 time constants at ss and 85 C (pending), and 3.98 at 7 MHz. The clock study's thirteen-point run gives 2.43 to 5.62 MHz from the run ring wherever the sequence completes. The block study gives 3.61 MHz at ss and -20 C, 5.04 MHz at tt and 4.38 MHz at ff and 85 C. Pending ``sculpt:review:R17`` because the sequence does not complete at sf and -20 C and fs and 85 C
    * - R18
      - The area row is spent before the clock path, and the kit's deck codes capm.10 as any edge inside capm.
      - serious
@@ -174,22 +174,22 @@ Each finding below was raised against the plan as it then stood. The figures in 
      - A plain inverter on VIN hands over at VB = 0.30 V, where the VB ring does not run.
      - serious
      - VB is good above VIN + 0.35 V, detected ratioed to VIN with hysteresis, and the VB ring is taken after a fixed count of cycles.
-     - the detector and the four-cycle count are drawn and run in the clock study. Pending ``sculpt:review:R22`` because VB falls below the detector's lower level after RUN at ff and 85 C and the block cycles
+     - the detector and the four-cycle count are drawn and run in the clock study. With the real drivers on a rail that DET opens, the block hands over at ff and 85 C at 1.2 us and holds VB at 0.710 V (block study, run ``running_ff85_1ua_v2``), where the clock study's 2 uA sink made it cycle between modes
    * - R23
      - The VB ring holds the band only at an ideal 0.9 V.
      - serious
      - The VB ring is sized for its lowest VB, at least 2.8 MHz at ss and -20 C with VB at 0.80 V.
-     - the clock study with VB held at 0.80 V (``study/clock/osc.py --points thirteen --vb 0.8``, 2026-12-24) gives 2.89 MHz at ss and -20 C, and 2.38 to 5.65 MHz over the thirteen points. On the doubler's own VB it settles at 0.774 V at ss and -20 C and runs at 2.43 MHz (pending ``sculpt:study:clock_ss_frequency``)
+     - the clock study with VB held at 0.80 V (``study/clock/osc.py --points thirteen --vb 0.8``, 2026-12-24) gives 2.89 MHz at ss and -20 C, and 2.38 to 5.65 MHz over the thirteen points. On the doubler's own VB with the clock study's 2 uA sink it settled at 0.774 V at ss and -20 C and ran at 2.43 MHz. With the real drivers in the block study VB settles at 0.840 V there and the clock runs at 3.61 MHz (run ``running_ss-20_1ua_v2``)
    * - R24
      - The VB ring's supply current is missing from the efficiency budget.
      - serious
      - The ring's current is a line of the budget at its cost from VIN.
-     - the clock study's supply split: the VB part draws 3.00 uA from VB at tt and 27 C, 6.94 uA from VIN at the doubler's measured cost. Pending ``sculpt:review:R24`` for the efficiency bench
+     - the block study's losses at tt (runs tagged ``_v2``): the run ring costs 0.53 uW, the phase generator 1.04 uW and the detector and counter 0.07 uW from VIN on the 5.04 MHz clock, each at 2·VIN a coulomb of VB, with the doubler's own 0.76 uW beside them. The efficiency bench is pending with ``pump5:spec:efficiency_peak``
    * - R25
      - Ideal line sources take half of CV² back on every falling edge and hide the cost of the lines.
      - serious
      - Every line is costed at C·V² from its real rail, through the doubler for VB.
-     - the stage bench prints the charge each line delivers a cycle (0.295 pC on CK1, 0.054 pC on CP1 and 0.038 pC on CW1 at tt, 27 C and 2 MHz), and pending ``sculpt:review:R25`` for the drivers and the efficiency bench
+     - the block study costs every line from its real rail: the pump lines through their pull-ups from VIN, the control lines, kicks and pull-downs from VB at 2·VIN a coulomb, and the doubler's own loss apart. The whole block on its schematics peaks at 45.6 % at tt (runs tagged ``_v2``), and the clock path takes 4.82 uW of the 13.26 uW in at the peak (pending ``sculpt:study:block_clock_path``)
    * - R26
      - A weak output-stage auxiliary device only costs stage 5's gain, which the margin of vout_1ua covers.
      - serious

@@ -121,6 +121,27 @@ class Rules(unittest.TestCase):
     def test_cw_still_high_when_cp_rises_fails(self):
         self.assertLess(worst(cw_lead=(-3e-9, 1e-9))["cw_lead"].margin, -2e-9)
 
+    def test_a_window_cut_between_cw_falling_and_cp_rising_judges_the_later_pulses(self):
+        time, waves = lines()
+        fall = clock.crossings(time, waves["CW2"], clock.LOW, False)[0]
+        cut = next(index for index, moment in enumerate(time) if moment > fall + 0.1e-9)
+        rise = clock.crossings(time, waves["CP2"], clock.LOW, True)[0]
+        self.assertLess(time[cut], rise)
+        cut_waves = {name: wave[cut:] for name, wave in waves.items()}
+        margins = clock.worst_margins(clock.rule_margins(time[cut:], cut_waves))
+        self.assertAlmostEqual(margins["cw_lead"].margin, 1e-9, delta=0.1e-9)
+
+    def test_excursions_that_turn_back_are_flattened(self):
+        wave = [0.0, 0.0, 0.5, 1.0, 1.0, 0.85, 0.5, 0.95, 1.0, 0.3, 0.0, 0.05, 0.15, 0.02, 0.0, 0.6, 1.0]
+        self.assertEqual(clock.without_excursions(wave),
+                         [0.0, 0.0, 0.5, 1.0, 1.0, 1.0, 1.0, 0.95, 1.0, 0.3, 0.0, 0.05, 0.05, 0.02, 0.0, 0.6, 1.0])
+
+    def test_a_dip_just_past_low_is_a_fall_and_stays(self):
+        wave = [1.0, 0.5, 0.09, 0.5, 1.0]
+        self.assertEqual(clock.without_excursions(wave), wave)
+        wave = [1.0, 0.5, 0.11, 0.5, 1.0]
+        self.assertEqual(clock.without_excursions(wave), [1.0, 1.0, 1.0, 1.0, 1.0])
+
     def test_a_missing_line_fails(self):
         time, waves = lines()
         del waves["CW2"]
@@ -286,7 +307,7 @@ def made_up_run(module):
     columns["v(vb)"] = [min(0.9, 0.45 * moment / 1e-6) if moment < 2e-6 else 0.9 for moment in time]
     for line, wave in lines_.items():
         columns[f"v({line.lower()})"] = [0.0] * shift + [0.9 * value for value in wave[:len(time) - shift]]
-    columns["v(x1.det)"] = [0.9 if moment >= 1.5e-6 else 0.0 for moment in time]
+    columns["v(det)"] = [0.9 if moment >= 1.5e-6 else 0.0 for moment in time]
     columns["v(x1.run)"] = [0.9 if moment >= 2e-6 else 0.0 for moment in time]
     ring = [0.45 if (moment * 5e6) % 1 < 0.5 and moment < 1.5e-6 else 0.0 for moment in time]
     columns[f"v(x1.{module.RING.lower()})"] = ring
@@ -358,6 +379,13 @@ class Supplies(unittest.TestCase):
                       "vprobe_vb_r VB VB_R 0"):
             self.assertIn(probe, lines)
         self.assertEqual(lines[-1], ".ends")
+
+    def test_a_device_goes_to_the_longest_part_its_name_starts_with(self):
+        text = clock.split_supplies(NETLIST, "cell", {"S": "start", "R": "run", "RB": "run buffer"})
+        lines = text.splitlines()
+        self.assertIn("XRB OUT VB_RB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35", lines)
+        self.assertIn("XRC VB_R VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2", lines)
+        self.assertIn("vprobe_vb_rb VB VB_RB 0", lines)
 
     def test_a_device_of_no_part_fails(self):
         with self.assertRaisesRegex(BenchError, "XRB belongs to no part"):

@@ -164,9 +164,12 @@ def rule_margins(time, waves):
                 if rises:
                     margins.append(Margin("nest_after", rises[0] - end - NEST, end))
 
-            # CW falls before CP rises, and starts to rise once CP has started to fall.
+            # CW falls before CP rises, and starts to rise once CP has started to fall. A pulse with no CW edge
+            # before it in the window can't be judged on the lead, because CW's fall lies before the window.
             down, up = _last_before(cw_down, start), _last_before(cw_up, start)
-            if down is not None and (up is None or down > up):
+            if down is None and up is None:
+                pass
+            elif down is not None and (up is None or down > up):
                 margins.append(Margin("cw_lead", start - down, start))
             else:
                 late = _first_after(cw_down, start)
@@ -182,6 +185,35 @@ def rule_margins(time, waves):
         for start, end in intervals(time, waves[control], HIGH):
             margins.append(Margin("pulse", end - start - PULSE, start))
     return margins
+
+
+def without_excursions(wave, low=LOW, high=HIGH):
+    """The wave with every excursion that does not complete a transition flattened: a dip from above `high` that
+    comes back before reaching `low`, or a bounce from below `low` that falls back before reaching `high`, is held
+    at the level just before it. Whole transitions are left as they are."""
+    cleaned = list(wave)
+    state = "high" if wave[0] >= high else "low" if wave[0] <= low else None
+    start = None
+    for index, value in enumerate(wave):
+        if state == "high":
+            if value < high and start is None:
+                start = index
+            elif value >= high and start is not None:
+                cleaned[start:index] = [wave[start - 1]] * (index - start)
+                start = None
+            if value <= low:
+                state, start = "low", None
+        elif state == "low":
+            if value > low and start is None:
+                start = index
+            elif value <= low and start is not None:
+                cleaned[start:index] = [wave[start - 1]] * (index - start)
+                start = None
+            if value >= high:
+                state, start = "high", None
+        else:
+            state = "high" if value >= high else "low" if value <= low else None
+    return cleaned
 
 
 def worst_margins(margins):
@@ -266,7 +298,8 @@ def lowest_start(starts, low, high, steps):
 
 def split_supplies(text, cell, parts, supplies=("VIN", "VB")):
     """The cell as a subcircuit named cell_probed whose parts draw each supply through a 0 V source of their own
-    (vprobe_vin_s and so on). A device belongs to the part named by the letter after its leading X."""
+    (vprobe_vin_s and so on). A device belongs to the part whose name is the longest that its name, after the
+    leading X, starts with."""
     lines = re.sub(r"\n\+", " ", text).splitlines()
     start = next((index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell.lower()} ")),
                  None)
@@ -278,9 +311,12 @@ def split_supplies(text, cell, parts, supplies=("VIN", "VB")):
     body, found = [], set()
     for line in lines[start + 1:end]:
         words = line.split()
-        part = words[0][1:2].upper() if words and words[0][:1].upper() == "X" else None
-        if words and words[0][:1].upper() == "X" and part not in parts:
-            raise BenchError(f"{words[0]} belongs to no part of {', '.join(parts)}")
+        part = None
+        if words and words[0][:1].upper() == "X":
+            owners = [name for name in parts if words[0][1:].upper().startswith(name.upper())]
+            if not owners:
+                raise BenchError(f"{words[0]} belongs to no part of {', '.join(parts)}")
+            part = max(owners, key=len)
         if part:
             found.add(part)
             words = [f"{word}_{part}" if word in supplies else word for word in words]

@@ -37,7 +37,7 @@ TIMES = (5e-6, 10e-6, 15e-6, 20e-6, 30e-6, 45e-6)  # VB printed at these times
 
 LINES = ("CK1", "CK2", "CP1", "CP2", "CW1", "CW2")
 RING, PHASE = "s_n1", "s_s1"  # a start-ring node and a start phase
-INTERNAL = ("DET", "RUN", RING, PHASE)  # nets inside the cell, read through the instance
+INTERNAL = ("RUN", RING, PHASE)  # nets inside the cell, read through the instance
 
 DECK = """* sculpt_ring_osc from 0 V, {name}
 .include "{header}"
@@ -63,7 +63,7 @@ wrdata {data} {columns}
 
 def columns():
     names = ["v(vin)", "v(vb)"] + [f"v({line.lower()})" for line in LINES]
-    names += [f"v(x1.{net.lower()})" for net in INTERNAL]
+    names += ["v(det)"] + [f"v(x1.{net.lower()})" for net in INTERNAL]
     names += [f"i(v.x1.vprobe_{supply}_{part.lower()})" for part in PARTS for supply in ("vin", "vb")]
     names += ["i(vin)"]
     return names
@@ -92,7 +92,7 @@ def measure(table):
     # START MODE
     # DET counts once it is near VB and VB is above VIN. Below that the detector's logic sits near VB/2 and means
     # nothing.
-    det = clock.rises(time, wave["v(x1.det)"], vb, clock.HIGH, VIN)
+    det = clock.rises(time, wave["v(det)"], vb, clock.HIGH, VIN)
     end = det if det is not None else STOP
     ring = wave[f"v(x1.{RING.lower()})"]
     before = [index for index, moment in enumerate(time) if moment <= end]

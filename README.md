@@ -38,4 +38,4 @@ The project needs Magic, netgen, ngspice, xschem and KLayout with the SkyWater s
 | `sculpt_inverter_chain_smallest`, `sculpt_inverter_chain`, `sculpt_inverter_chain_largest` | tapered inverter chain, fanout and PMOS length set by arguments; the typical one drives a control line from VB | `signoff/gallery.toml` |
 | `sculpt_stage` | one regular stage of the pump (pump lines at VIN, switches driven from control nodes at 2·VIN), described in `doc/stage.rst` | `signoff/pump5.toml` |
 
-`sculpt_ring_osc`, the two-mode oscillator, is a schematic only so far (`xschem/sculpt_ring_osc.sch`, netlisted by `make`), described in `doc/clock.rst` and studied in `study/clock/`.
+Three cells are schematics only so far, each netlisted by `make`: `sculpt_ring_osc`, the two-mode oscillator (`xschem/sculpt_ring_osc.sch`, described in `doc/clock.rst` and studied in `study/clock/`), and `sculpt_drivers`, the line drivers, with `sculpt_output_stage`, the output stage's extra circuit (`xschem/sculpt_drivers.sch` and `xschem/sculpt_output_stage.sch`, described in `doc/drivers.rst`). `study/block/` runs the whole block on these schematics and the stage's.

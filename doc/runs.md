@@ -32,3 +32,16 @@ The crossing runs are the sf and fs points of the thirteen-point run (tables in 
 | sf 85 C | the sequence completes (VB 0.797 V, 4.28 MHz, every rule holds), but the first whole pulse after RUN is only 0.30 of the settled one |
 | fs -20 C | the sequence completes (VB 0.799 V, 4.62 MHz, every rule holds), and the first whole pulse is 0.85 of the settled one |
 | fs 85 C | VB stays near 0.5 V, so RUN never rises |
+
+## Block study
+
+These runs are outside CI. Each joins the oscillator, the line drivers, five stages and the extra circuit on their schematics (tables in `study/block/README.md`). They ran on 2026-12-24 with up to thirteen runs sharing the machine's 8 cores, so the wall times below are above each run's CPU time. ngspice printed no CPU time for them.
+
+| run | what it holds | wall |
+| --- | --- | --- |
+| `python3 study/block/block.py --mode running --points tt27 --loads 3e-6 --stop 30e-6 --preset 2.0 --passes 2 --tag _v2` | one efficiency point on the running clock, 30 us from a settled state, and likewise at 0.5, 1, 2, 3.5, 4, 5 and 6 uA and at ff and 85 C | 16 to 21 min each |
+| `python3 study/block/block.py --mode running --points ss-20 --loads 1e-6 --stop 130e-6 --tag _v2` | the whole block from 0 V at ss and -20 C with 20 pF and 1 uA | 45 min |
+| `python3 study/block/block.py --mode standin --points tt27 --loads 1e-6 --stop 30e-6 --vb 0.8 --preset 2.29 --passes 3 --tag _v2` | one efficiency point on the ideal 2.5 MHz stand-in clock, and likewise at 0.5, 2 and 4 uA and at ff and 85 C | 1 to 2 min each |
+| `python3 study/block/block.py --mode standin --points ss-20 --loads 1e-6 --stop 130e-6 --vb 0.78 --tag _v2` | the stand-in from 0 V at ss and -20 C | 7 min |
+
+A startup run of the signed-off block is budgeted at 2.5 core-minutes. The whole block from 0 V over 130 us took about eighteen times that here, so the startup bench needs a shorter run than a whole start sequence on transistor-level oscillator and drivers.

@@ -2,6 +2,8 @@
 
 The pump needs six lines from a clock that starts on VIN alone and runs between 2 and 8 MHz at every corner. We studied the plan's start sequence on the schematic: a start ring on VIN that clocks only a doubler making VB, a detector that hands over to a long-channel ring on VB once VB is good, and a phase generator on VB. The chosen circuit is `sculpt_ring_osc` (device tables in `sculpt/blocks/ring_osc.py`, schematic `xschem/sculpt_ring_osc.sch` written by `xschem/ring_osc.py`), described in `doc/clock.rst`. Every figure in the tables of the last sections is taken on the netlist that xschem makes of that schematic.
 
+The tables below are of the circuit as the clock study left it, with the phase generator's CK and CP outputs at 1.5/3.0 um and its CW NORs at 1.5/6.0 um, each into a 50 fF stand-in load. The block study (`study/block/README.md`) since gave the oscillator a DET port for the line drivers' rail and resized those outputs for the drivers' first gates, about 10 fF each (0.42/0.84 um, and 0.42/1.68 um for the CW NORs). The clock study was not run again on the resized cell, and the block study's figures are the ones on it.
+
 ## Method
 
 `osc.py` netlists the schematic, splits each part's VIN and VB through 0 V sources of its own (`sculpt.benches.clock.split_supplies`), and runs the cell from 0 V at each PVT point. VIN ramps from 0 to 0.45 V in 1 us. Each line output carries 50 fF in place of the drivers' inputs. The VB load of the line drivers and control lines, which are not built yet, is stood in by a 2 uA sink that turns on when RUN passes 0.4 V. That is the plan's 0.33 pC a cycle at about 6 MHz. The run stops at 45 us with a 2 ns largest step, and the measurements (`sculpt.benches.clock`) read the waves as shares of VB.
@@ -160,7 +162,7 @@ Three earlier whole-block runs led to this circuit. In the first (six points), t
 | fs-20 | none | none | none | 0.800 | 0.800 | 0.800 | 0.800 | 0.800 | 0.800 | none | 0.8 |
 | fs85 | none | none | none | 0.800 | 0.800 | 0.800 | 0.800 | 0.800 | 0.800 | none | 0.6 |
 
-Worst margin of each timing rule (ns):
+Hand-over and run mode:
 
 | PVT | RUN (us) | VB at RUN (V) | lowest VB after (V) | VB settled (V) | running clock (MHz) | first pulse share | both CK low (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -178,7 +180,7 @@ Worst margin of each timing rule (ns):
 | fs-20 | 1.7 | 0.800 | 0.800 | 0.800 | 4.62 | 0.823 | 0.0 |
 | fs85 | 1.6 | 0.800 | 0.800 | 0.800 | 4.57 | 0.891 | 0.0 |
 
-Mean currents over the last 2 us (uA):
+Worst margin of each timing rule (ns), from 3 us after RUN, measured again with `--again` after the mend of cw_lead described below:
 
 | PVT | overlap | nest_before | nest_after | cw_lead | cw_late | cw_early | pulse |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -188,7 +190,7 @@ Mean currents over the last 2 us (uA):
 | tt-20 | 18.3 | 11.4 | 11.0 | 5.5 | 3.6 | 1.4 | 17.4 |
 | tt27 | 16.7 | 9.2 | 7.9 | 4.4 | 3.8 | 1.2 | 19.0 |
 | tt85 | 16.3 | 7.8 | 5.9 | 3.6 | 4.0 | 1.0 | 21.2 |
-| ff-20 | 10.2 | 6.0 | 5.6 | -175.9 | 4.1 | 0.9 | 13.4 |
+| ff-20 | 10.2 | 6.0 | 5.6 | 3.5 | 4.1 | 0.9 | 13.4 |
 | ff27 | 10.3 | 5.4 | 4.3 | 3.0 | 4.2 | 0.8 | 15.0 |
 | ff85 | 11.4 | 4.6 | 3.5 | 2.4 | 4.3 | 0.7 | 16.7 |
 | sf-20 | 39.8 | 36.0 | 40.4 | 16.8 | 3.0 | 2.0 | 9.8 |
@@ -196,7 +198,25 @@ Mean currents over the last 2 us (uA):
 | fs-20 | 17.7 | 7.7 | 5.6 | 3.4 | 3.6 | 1.3 | 22.1 |
 | fs85 | 18.3 | 5.8 | 4.5 | 2.2 | 4.1 | 0.9 | 24.2 |
 
-The run ring gives 2.89 MHz at ss and -20 C, above the 2.8 MHz it is sized for, and 2.38 to 5.65 MHz over the thirteen points. Every rule holds but one: at ff and -20 C CW1 or CW2 was still high once when its control pulse rose (cw_lead -175.9 ns), which the run on the doubler's own VB did not show (3.2 ns). That point is listed.
+Mean currents over the last 2 us (uA, positive into the part):
+
+| PVT | VIN into S (uA) | VB into S (uA) | VIN into D (uA) | VB into D (uA) | VIN into R (uA) | VB into R (uA) | VIN source (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss-20 | 0.000 | 0.000 | 8.901 | -4.152 | 0.000 | 1.569 | 8.902 |
+| ss27 | 0.000 | 0.000 | 11.184 | -5.110 | 0.001 | 2.017 | 11.185 |
+| ss85 | 0.000 | 0.000 | 12.605 | -5.605 | 0.006 | 2.485 | 12.611 |
+| tt-20 | 0.000 | 0.000 | 12.516 | -5.696 | 0.001 | 2.443 | 12.517 |
+| tt27 | 0.000 | 0.000 | 13.670 | -6.063 | 0.004 | 2.906 | 13.674 |
+| tt85 | 0.000 | 0.000 | 14.023 | -5.796 | 0.015 | 3.882 | 14.039 |
+| ff-20 | 0.000 | 0.000 | 14.787 | -6.547 | 0.004 | 3.492 | 14.790 |
+| ff27 | 0.000 | 0.000 | 15.270 | -6.335 | 0.013 | 4.415 | 15.283 |
+| ff85 | 0.003 | 0.000 | 14.849 | -4.157 | 0.029 | 8.461 | 14.881 |
+| sf-20 | 0.000 | 0.000 | 6.405 | -2.963 | 0.000 | 1.272 | 6.405 |
+| sf85 | 0.000 | 0.000 | 12.293 | -5.465 | 0.003 | 2.647 | 12.296 |
+| fs-20 | 0.000 | 0.000 | 13.625 | -5.982 | 0.004 | 3.223 | 13.629 |
+| fs85 | 0.009 | 0.000 | 11.395 | -0.382 | 0.021 | 11.991 | 11.425 |
+
+The run ring gives 2.89 MHz at ss and -20 C, above the 2.8 MHz it is sized for, and 2.38 to 5.65 MHz over the thirteen points. Every rule holds at all thirteen points. The first measurement of these waves printed a cw_lead of -175.9 ns at ff and -20 C. That was the measurement's fault: a control pulse that rose just after the start of the judged window was held against the next CW fall, because CW's fall before it lay outside the window. `sculpt.benches.clock.rule_margins` now leaves such a pulse unjudged on the lead (its test cuts a window between a CW fall and the CP rise), and the waves measured again give 3.5 ns there. The tables of the first section were measured again the same way and did not change.
 
 The first whole pulse after RUN is 0.31 to 0.89 of the settled one here too, with VB fixed, so the shortening does not come from VB's droop. RUN rises slowly: from 10 to 90 % it takes 161 ns at ss and -20 C (VB held at 0.80 V) and 58 ns at tt and 27 C, against the ring stage delay of about 58 ns at ss and -20 C by which the counter places it ahead of the first phase. The 0.3 pF that holds RUN low during the VIN ramp and the clamp that fights it are the cause, and the phase generator then starts inside a phase. A fast copy of RUN for the phase generator alone, with the capacitor only on the copy that gates the start ring, should restore whole first pulses. It was not drawn or run.
 
