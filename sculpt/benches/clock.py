@@ -167,11 +167,9 @@ def rule_margins(time, waves):
             # CW falls before CP rises, and starts to rise once CP has started to fall. A pulse with no CW edge
             # before it in the window can't be judged on the lead, because CW's fall lies before the window.
             down, up = _last_before(cw_down, start), _last_before(cw_up, start)
-            if down is None and up is None:
-                pass
-            elif down is not None and (up is None or down > up):
+            if down is not None and (up is None or down > up):
                 margins.append(Margin("cw_lead", start - down, start))
-            else:
+            elif up is not None:
                 late = _first_after(cw_down, start)
                 margins.append(Margin("cw_lead", start - late if late is not None else -math.inf, start))
             fall = _first_after(cp_fall_start, start)
