@@ -13,6 +13,9 @@ XSCHEMRC = PDK_ROOT / "sky130A/libs.tech/xschem/xschemrc"
 
 TIMEOUT = 900  # s, one ngspice run
 
+# Passive corner of each process, paired as in the sign-off configuration; the crossings take nominal passives.
+PASSIVE = {"ss": "high", "tt": "nom", "ff": "low", "sf": "nom", "fs": "nom"}
+
 # One thread a run, and the kit's models read as HSPICE writes them.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
 

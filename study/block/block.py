@@ -18,7 +18,6 @@ from sculpt.blocks import drivers  # noqa: E402
 WORK = ROOT / "build/study/block"
 VIN = 0.45
 STAGES = 5
-PASSIVE = {"ss": "high", "tt": "nom", "ff": "low"}
 
 # STAND-IN CLOCK: ideal phases at VB in place of the oscillator, with the stage bench's 2 MHz edges and overlap
 STAND_IN = 2.5e6
@@ -212,7 +211,7 @@ def run(point, mode, load, stop, paths, vb, start=None, again=False, passes=1, t
     folder = WORK / f"{mode}_{point}_{load * 1e6:g}ua{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(spice.kit_header(process, temperature, PASSIVE[process], VIN))
+    header.write_text(spice.kit_header(process, temperature, spice.PASSIVE[process], VIN))
     names = columns(mode)
     found = {}
     try:

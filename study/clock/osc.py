@@ -18,10 +18,9 @@ WORK = ROOT / "build/study/clock"
 VIN = 0.45
 
 # PVT POINTS: name, process, temperature, passive corner; the nine, then the four crossings
-PASSIVE = {"ss": "high", "tt": "nom", "ff": "low", "sf": "nom", "fs": "nom"}
-NINE = [(f"{process}{temperature}", process, temperature, PASSIVE[process])
+NINE = [(f"{process}{temperature}", process, temperature, spice.PASSIVE[process])
         for process in ("ss", "tt", "ff") for temperature in (-20, 27, 85)]
-CROSSINGS = [(f"{process}{temperature}", process, temperature, PASSIVE[process])
+CROSSINGS = [(f"{process}{temperature}", process, temperature, spice.PASSIVE[process])
              for process in ("sf", "fs") for temperature in (-20, 85)]
 POINTS = {point[0]: point for point in NINE + CROSSINGS}
 

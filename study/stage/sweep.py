@@ -22,9 +22,7 @@ VDD = 0.45
 TIMING = {2e6: (10e-9, 20e-9), 8e6: (5e-9, 10e-9)}
 
 # PVT POINTS: name, process, temperature, passive corner
-# The passive corners pair with the process as in the sign-off configuration.
-PASSIVE = {"ss": "high", "tt": "nom", "ff": "low"}
-NINE = [(f"{process}{temperature}", process, temperature, PASSIVE[process])
+NINE = [(f"{process}{temperature}", process, temperature, spice.PASSIVE[process])
         for process in ("ss", "tt", "ff") for temperature in (-20, 27, 85)]
 
 # VARIANTS: changes to SIZES, each as key: (w, l) with nf = 1, or key: side for a control capacitor
