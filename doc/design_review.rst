@@ -174,7 +174,7 @@ Each finding below was raised against the plan as it then stood. The figures in 
      - A plain inverter on VIN hands over at VB = 0.30 V, where the VB ring does not run.
      - serious
      - VB is good above VIN + 0.35 V, detected ratioed to VIN with hysteresis, and the VB ring is taken after a fixed count of cycles.
-     - the detector and the four-cycle count are drawn and run in the clock study. With the real drivers on a rail that DET opens, the block hands over at ff and 85 C at 1.2 us and holds VB at 0.710 V (block study, run ``running_ff85_1ua_v2``), where the clock study's 2 uA sink made it cycle between modes
+     - the detector and the four-cycle count are drawn and run in the clock study. With the real drivers on a rail that DET opens, the block on nominal devices hands over at ff and 85 C at 1.2 us and holds VB at 0.710 V (block study, run ``running_ff85_1ua_v2``), where the clock study's 2 uA sink made it cycle between modes. Under the kit's mismatch models it cycles between modes there (pending ``sculpt:study:clock_handover``)
    * - R23
      - The VB ring holds the band only at an ideal 0.9 V.
      - serious
@@ -189,7 +189,7 @@ Each finding below was raised against the plan as it then stood. The figures in 
      - Ideal line sources take half of CV² back on every falling edge and hide the cost of the lines.
      - serious
      - Every line is costed at C·V² from its real rail, through the doubler for VB.
-     - the block study costs every line from its real rail: the pump lines through their pull-ups from VIN, the control lines, kicks and pull-downs from VB at 2·VIN a coulomb, and the doubler's own loss apart. The whole block on its schematics peaks at 45.6 % at tt (runs tagged ``_v2``), and the clock path takes 4.82 uW of the 13.26 uW in at the peak (pending ``sculpt:study:block_clock_path``)
+     - the block study costs every line from its real rail: the pump lines through their pull-ups from VIN, the control lines, kicks and pull-downs from VB at 2·VIN a coulomb, and the doubler's own loss apart. The whole block on its schematics peaks at 45.6 % at tt (runs tagged ``_v2``). With the extracted stage in place of the schematic stages it falls short of 45 % there, a case seen failing (pending ``pump5:spec:efficiency_peak``), and the clock path takes 4.82 uW of the 13.26 uW in at the peak (pending ``sculpt:study:block_clock_path``)
    * - R26
      - A weak output-stage auxiliary device only costs stage 5's gain, which the margin of vout_1ua covers.
      - serious

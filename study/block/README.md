@@ -93,7 +93,7 @@ The input counts every source. With the stand-in it is VIN's power and the ideal
 - The pull-ups leak 0.25 to 0.40 uW from VIN while their line is low, because their gates rest at VIN (see `doc/drivers.rst`).
 - The VB doubler loses 0.76 uW delivering 4.17 uA of VB. It takes 10.02 uA from VIN for it, 1.20 times what an ideal doubler would take.
 - The pump item is the power into the stage chain from VIN less the output, the pull-ups' drop and the plates. It falls to 0.05 uW at 1 uA and below 0 at 0.5 uA. The control lines' charge, which the clamps and resets dump into each stage's input, also reaches the output, and we did not split that share out.
-- The pump's own loss on the schematic leaves out the extracted Cs of the pumped nodes and the well diodes. The plan puts Cs at 0.2 to 0.5 uW, more than the 0.18 uW by which the input at the peak may still grow before the efficiency falls to 45 %, so the row is expected to fail on the extracted block unless the clock path shrinks.
+- The pump's own loss on the schematic leaves out the extracted Cs of the pumped nodes, the well diodes and the stage's wiring capacitance on and between its four control lines. This study puts only each line's capacitance to VSS on the stages, and the stage bench drives its lines from ideal sources, so neither pays for that wiring's load on VB. With the extracted stage in place of the schematic stages the block falls short of 45 % at tt: the row fails on the extracted block, a case seen failing in runs that are not part of this study.
 
 ## Start at ss and -20 C
 
@@ -104,7 +104,7 @@ From 0 V with 20 pF and 1 uA drawn from the start:
 | stand-in | 1.878 | 2.299 | 2.332 | 2.333 | 0.000 | 27.3 | none | 0.780 | 2.50 |
 | running | -0.838 | 1.251 | 2.385 | 2.391 | 0.006 | 64.7 | 37.6 | 0.840 | 3.61 |
 
-With the running clock the lines stay low until RUN at 37.6 us, and the 1 uA load pulls VOUT down to -0.84 V through the stages' junctions. The pump then reaches 90 % of its final 2.391 V at 64.7 us, against the 50 us of rise_90. The pump's own part, measured with the stand-in from 0 V, is 27.3 us. The start sequence is the part that misses: RUN at 37.6 us against the plan's 15 us. Every node of the drivers starts from 0 V: the restore nodes u_h from their control-line kicks, the pull-up gates through them, and the drivers' rail once DET opens its header.
+With the running clock the lines stay low until RUN at 37.6 us, and the 1 uA load pulls VOUT down to -0.84 V through the stages' junctions. The pump then reaches 90 % of its final 2.391 V at 64.7 us, against the 50 us of rise_90. The pump's own part on the schematic stages, measured with the stand-in from 0 V, is 27.3 us, and RUN comes at 37.6 us against the plan's 15 us. The extracted stage lengthens the pump's part too, so a start sequence at the plan's 15 us would not by itself bring the block under 50 us. Every node of the drivers starts from 0 V: the restore nodes u_h from their control-line kicks, the pull-up gates through them, and the drivers' rail once DET opens its header.
 
 ## Lines
 
@@ -157,7 +157,7 @@ Every rule holds with the running clock at ss and -20 C. At tt and at ff and 85 
 | ff 85 C, running | 2.362 | 0.710 | 0.644 | 4.38 | 17.6 | 1.2 |
 | ff 85 C, stand-in | 2.224 | 0.800 | 0.800 | 2.50 | 37.0 | none |
 
-The block hands over at ff and 85 C and settles at 2.362 V. The clock study, with a 2 uA sink standing in for the drivers, cycled between modes there. With the stand-in clock at that corner the drivers draw 1.64 uA from VB with their logic pfets at L = 0.5 um, against 4.45 uA at L = 0.35 um (stand-in run tagged `_h`, before the pull-ups grew to 9 um). The phase generator (3.93 uW) and the doubler (2.64 uW) leak heavily at 85 C, so the efficiency there is 17.6 %.
+On nominal devices the block hands over at ff and 85 C and settles at 2.362 V. Under the kit's mismatch models it cycles between modes at that corner, as a sample with the extracted stage did in runs that are not part of this study. The clock study, with a 2 uA sink standing in for the drivers, cycled between modes there. With the stand-in clock at that corner the drivers draw 1.64 uA from VB with their logic pfets at L = 0.5 um, against 4.45 uA at L = 0.35 um (stand-in run tagged `_h`, before the pull-ups grew to 9 um). The phase generator (3.93 uW) and the doubler (2.64 uW) leak heavily at 85 C, so the efficiency there is 17.6 %.
 
 ## VB doubler under its real load
 
