@@ -104,7 +104,7 @@ From 0 V with 20 pF and 1 uA drawn from the start:
 | stand-in | 1.878 | 2.299 | 2.332 | 2.333 | 0.000 | 27.3 | none | 0.780 | 2.50 |
 | running | -0.838 | 1.251 | 2.385 | 2.391 | 0.006 | 64.7 | 37.6 | 0.840 | 3.61 |
 
-With the running clock the lines stay low until RUN at 37.6 us, and the 1 uA load pulls VOUT down to -0.84 V through the stages' junctions. The pump then reaches 90 % of its final 2.391 V at 64.7 us, against the 50 us of rise_90. The pump's own part on the schematic stages, measured with the stand-in from 0 V, is 27.3 us, and RUN comes at 37.6 us against the plan's 15 us. The extracted stage lengthens the pump's part too, so a start sequence at the plan's 15 us would not by itself bring the block under 50 us. Every node of the drivers starts from 0 V: the restore nodes u_h from their control-line kicks, the pull-up gates through them, and the drivers' rail once DET opens its header.
+With the running clock the lines stay low until RUN at 37.6 us, and the 1 uA load pulls VOUT down to -0.84 V through the stages' junctions. The pump then reaches 90 % of its final 2.391 V at 64.7 us, against the 50 us of rise_90. The pump's own part on the schematic stages, measured with the stand-in from 0 V, is 27.3 us, and RUN comes at 37.6 us against the plan's 15 us. The extracted stage lengthens the pump's part too, as runs that are not part of this study showed, so a start sequence at the plan's 15 us would not by itself bring the block under 50 us. Every node of the drivers starts from 0 V: the restore nodes u_h from their control-line kicks, the pull-up gates through them, and the drivers' rail once DET opens its header.
 
 ## Lines
 
